@@ -1,0 +1,20 @@
+* wellsw: cross-coupled well switches, each well to the outer of its drain and rail
+.subckt wellsw RFPB RFNB VOUT VSS PWP PWN NWP NWN
+
+* p-wells to the lower of node and VSS
+* 2 um at L 0.35: charges the 30 fF pocket within a quarter period once the node is a threshold below VSS
+xsp1 PWP VSS RFPB PWP sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 PWP RFPB VSS PWP sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 PWN VSS RFNB PWN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 PWN RFNB VSS PWN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* n-wells to the higher of node and VOUT
+* Sized 8:1 on purpose. At -7 dBm the crest is only 0.4 to 0.5 V above VOUT, under the lvt
+* threshold, so the node-side switch works in weak inversion and must outpull the VOUT-side
+* one to keep the drain junction under 0.3 V forward at ss_cold. The wide one also holds the
+* well in TEST with 0.3 V of drive.
+xwp1 NWP VOUT RFPB NWP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xwp2 NWP RFPB VOUT NWP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn1 NWN VOUT RFNB NWN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xwn2 NWN RFNB VOUT NWN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends wellsw

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry is a design or bench failure met while building the macro, with its
+cause and the fix. Figures come from the schematic, run with ``signoff sim`` at
+the corner named.
+
+Rectifier core
+--------------
+
+First-cut bridge too small
+   With 8 um NMOS and 32 um PMOS the core reached 22.6% at tt through a guessed
+   match and 29.4% once matched. The PMOS threshold takes almost all of the
+   drop at the crest (0.38 V above VOUT). A sweep of the bridge widths with a
+   fresh match each time flattened out near 38% from 32 um NMOS and 128 um PMOS
+   (39.2% at 48 and 192 um), so the bridge takes 32 and 128 um.
+
+Drain junction forward-biased at ss_cold
+   With equal 4 um n-well switches the PMOS drain junction forward-biased by
+   0.37 V at ss_cold, against the 0.3 V row. The crest sits only 0.43 V above
+   VOUT, under the lvt threshold, so the node-side switch stays in weak
+   inversion and the VOUT-side one pulls the well back every low half-cycle.
+   Sizing the pair 8 um against 1 um brought it to 0.27 V, at a cost of about
+   2 points of PCE at ss_cold.
+
+Match for 2 kohm holds VOUT into 20 kohm near 1.01 V
+   The match search aims at 1.05 V into 20 kohm. Designing the network for a
+   core up to twice as resistive moved VOUT into 20 kohm by under 10 mV while
+   PCE into 2 kohm fell by 8 points, so the light-load level is set by the core
+   and not by the match. The search keeps the best-PCE network and reports the
+   miss. The function rows (0.8 V) are met.
+
+Bulk biasing gains nothing at -7 dBm
+   bulkgain reads 38.0% for the macro against 38.7% for the same bridge with
+   its wells tied, each with its own match, at tt. At -7 dBm neither well
+   switch reaches strong inversion, so the switches add capacitance and little
+   else. The stretch row on the gain is unmet.
+
+Stale match in a sweep
+   One sweep run from a discharged start read 12.6% at tt and looked like a
+   second, low operating point. It had picked up the match of an earlier,
+   smaller bridge. With its own match the same bridge reaches 38.4% from a
+   discharged start, the same as from a precharged one.
+
+Power-good detector
+-------------------
+
+Start-up device fought the reference
+   A long PMOS with its gate on VSS pulled the start node up and drew 52 uA at
+   1.8 V. It was replaced by a run node driven by a copy of the branch current.
+
+Diode pull-up too weak to start
+   A three-diode pull-up gave only picoamperes at 0.6 V, so on a slow ramp the
+   reference crept up with an 18 us time constant and started only near 0.96 V.
+   The run node now compares a PMOS-side and an NMOS-side copy of the branch
+   current, which differ by about K while the loop is starting, and drives the
+   kick device through an inverter with a high threshold. It starts below
+   0.55 V at every corner.
+
+Supply dependence of the branch current
+   With L = 0.5 um PMOS the branch current fell from 525 to 184 nA between 1.8
+   and 0.6 V. A cascode on the NMOS diode and L = 1 um PMOS reduced it but the
+   current still leaves the 5% band near 1.6 V, so refmin misses.
+
+Threshold spread over corners
+   Comparing the divided VOUT against the NMOS gate-source voltage alone gave
+   0.69 to 0.85 V over corners. A source resistor of 3.4 times the reference
+   resistor brought it to 0.80 to 0.83 V.
+
+Mismatch of the rising threshold
+   The 30-sample sigma is 63 to 87 mV, so the 3-sigma row fails at every
+   corner. The PMOS mirror offset is multiplied about 5.7 times by the
+   comparator's source drop and again by the divider ratio. Larger mirrors
+   (L = 4 um) brought sigma to 31 mV at tt but slowed start-up from 448 to
+   1227 ns at a 100 ns ramp, and were reverted. A differential comparator
+   against a settled VREF gave 19 mV sigma on the falling threshold but did not
+   start on the 40 us ramp, and was reverted too.
+
+Ready signal releases before the reference settles
+   READY is released once the reference leaves its zero state, not once its
+   current has settled. A starved reference reads as above threshold, so in the
+   larger-mirror trial PGOOD asserted at 0.60 to 0.66 V. The first cut hides
+   this because its reference settles before VOUT reaches the threshold. The
+   ready signal must be released on a current comparison.
+
+Slow falling edge
+   PGOOD falls 300 to 500 ns after VOUT falls through the falling threshold at
+   2 mV/ns, and at ss_cold not before VOUT reaches 0.5 V. The comparator's
+   source resistor cuts its gain about five times at 100 to 200 nA. A fast
+   deassert path is needed.
+
+Benches
+-------
+
+pi in parameter expressions
+   Under the kit's hsa compatibility mode ``pi`` is undefined in ``.param``
+   expressions, so board.inc computes its own angular frequency.
+
+Two-argument max in control scripts
+   The kit's start-up defines ``max`` and ``min`` as two-argument functions, so
+   a vector's extreme is taken with ``vecmax`` and ``vecmin``.
+
+PGOOD read on a dead VOUT
+   powerup's first PGOOD rise was found at 0.65 ns, where PGOOD and VOUT/2 are
+   both a few millivolts. PGOOD is now judged only once VOUT has passed 0.3 V,
+   and burstend counts PGOOD as high only above 0.3 V as well as above VOUT/2.
+
+Failed measures void a run
+   signoff voids a run whose failed measure feeds other lines. The measures
+   that can fail by design (a PGOOD fall that never comes) are listed in the
+   bench's may_fail.
