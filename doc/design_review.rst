@@ -135,8 +135,10 @@ on the pending list.
      - The idle bench starts from the bridge's symmetric point, which a
        symmetric latch may never leave.
      - minor
-     - A burst latches the bridge first, then RF is removed and the current is
-       read once settled.
+     - A burst comes first, then RF is removed and the current is read once
+       settled. The burst alone left the latch unresolved at ss_cold after 5 us,
+       so the bench also pulls RFNB to VSS through 100 kohm for 0.7 us after the
+       burst, and checks the latch before it reads.
      - idle
    * - DR17
      - One shared match mixes detuning into the bulk-biasing comparison.

@@ -42,6 +42,42 @@ Stale match in a sweep
    smaller bridge. With its own match the same bridge reaches 38.4% from a
    discharged start, the same as from a precharged one.
 
+Clamp, test gates and their benches
+-----------------------------------
+
+Clamp overshoot
+   The first clamp (5 um diode, 0.9 Mohm, no capacitor) overshot by 0.28 to
+   0.30 V under a 1.7 mA step and peaked at 1.94 V at ss_cold, because its gate
+   settled with a time constant of about 2 us. A kick capacitor of 0.25 to 1 pF
+   with the same resistor turned the shunt on during slow ramps (10 to 50 uA
+   at ff_hot). A three times wider diode into 300 kohm with a 0.2 pF capacitor
+   keeps the step overshoot under 2 mV.
+
+Clamp knee spread
+   The knee at 100 uA spreads from 1.22 V at ff_hot to 1.54 V at ss_cold, wider
+   than the 0.10 V budget, because the diode and shunt thresholds add. Raising
+   it would break 1.70 V at 1.7 mA at ss_cold, which has 40 mV to spare. This
+   stands open.
+
+Weak load gate
+   The first load gate (12 um NMOS, 4 um PMOS) was 850 ohm at VOUT 1.17 V,
+   where neither device has much drive. It is now 24 um and 48 um.
+
+Idle latch not resolving
+   After a symmetric burst both bridge nodes sit near VOUT/2, and at ss_cold
+   the latch had not resolved 5 us later. The idle bench pulls RFNB to VSS for
+   0.7 us after the burst and checks the latch before reading.
+
+Wrong well error from a failed operating point
+   When Newton failed, ngspice fell back to a pseudo-transient that left the
+   10 pF readers unsettled, and testmode printed a plausible 277 mV. The deck
+   now sets its own optran and checks the held and forced nodes of each
+   solution, and prints nothing when they are off.
+
+N-well gate inverter rails
+   An n-well gate inverter between VOUT and the well left the read PMOS only
+   0.3 V of drive in TEST. The inverter runs between the well and VSS.
+
 Power-good detector
 -------------------
 
