@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup pce test unit signoff pending match match-tied sim clean
+.PHONY: setup pce test unit signoff pending match match-tied sim plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -41,6 +41,13 @@ match: setup
 
 match-tied: setup
 	$(PYTHON) model/match.py --tied
+
+# README plots from fresh tt runs of pce and powerup
+plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	signoff sim signoff/gisbulkrect.toml pce --corner tt
+	signoff sim signoff/gisbulkrect.toml powerup --corner tt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

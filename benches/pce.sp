@@ -44,6 +44,9 @@ let ipinn = vpinn#branch
 linearize rfp rfn ipinp ipinn
 wrdata pins.txt rfp rfn ipinp ipinn
 setplot tran1
+linearize rfpb rfnb vout
+wrdata bridge.txt rfpb rfnb vout
+setplot tran1
 
 * bridge junctions: p-well over its drain or VSS, drain or VOUT over its n-well
 let fwd_p = max(vecmax(xdut.pwp - rfpb), vecmax(xdut.pwn - rfnb))

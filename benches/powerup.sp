@@ -24,6 +24,9 @@ rtb5 TB_VOUT 0 10g
 .control
 save VOUT PGOOD
 tran 20p 3u 0 20p uic
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt vout pgood
 
 * PGOOD counts as high above VOUT/2, read once VOUT has 0.3 V to drive it
 let pgh = pgood - vout/2

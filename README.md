@@ -48,6 +48,12 @@ Every figure below comes from the schematic (estimated wire loads, no layout yet
 
 PCE at ss_cold was the first corner run after the bridge was sized (`signoff sim signoff/gisbulkrect.toml pce --corner ss_cold`), and it reads 30.3% on the schematic against the 30% row, so the extracted core will need more margin than this first cut has. At -7 dBm the differential peak at the bridge is 0.85 V at tt and the crest stands 0.29 V above VOUT, which is the pfet_01v8 threshold at work. The same bridge with its wells tied reaches 38.7% at tt with its own match, so at this power the well switches do not yet pay for their capacitance.
 
+![Bridge nodes](doc/bridge_tt.png)
+
+![Power-up](doc/powerup_tt.png)
+
+Both plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup on the schematic. PGOOD rises at 339 ns, once the reference's ready signal is released, long after VOUT has passed the threshold.
+
 The whole `make test` took about 5 minutes on 8 cores at this landing, 25 minutes of CPU.
 
 ## Using it
