@@ -125,6 +125,19 @@ Slow falling edge
    source resistor cuts its gain about five times at 100 to 200 nA. A fast
    deassert path is needed.
 
+Fast-fall trial on the comparator
+   A trial comparator with capacitors across the divider and onto the mirror
+   gate, and the source resistor bypassed while PGOOD is high, fell within 4 to
+   22 ns of the falling threshold at tt and ff_hot and within 55 ns at
+   ss_cold. At ss_cold the mirror capacitor slowed the reference so much that
+   PGOOD asserted with READY at 0.73 V with 4 mV of hysteresis, so the trial
+   was not kept. It showed three causes of the slow fall. The measured 73 mV of
+   hysteresis is mostly comparator delay, since the divider alone gives about
+   29 mV. The divider's poly capacitance (about 410 fF) makes its tap trail
+   VOUT by 25 to 30 ns. The reference's branch current sags 40 to 50% while
+   VOUT falls at 2 mV/ns. The fix starts in pgref, with a branch current held
+   against a falling VOUT and a ready signal that waits for it.
+
 Benches
 -------
 
