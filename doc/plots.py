@@ -20,36 +20,33 @@ def load(path):
     return dict(zip(names, table.T))
 
 
-def powerup(out):
-    waves = load(SIM / "gisbulkrect.sim.powerup/spec/powerup/tt/waves.txt")
+def plot(out, title, time, traces, legend, level):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot(waves["time"] * 1e9, waves["vout"], label="VOUT")
-    ax.plot(waves["time"] * 1e9, waves["pgood"], label="PGOOD")
-    ax.axhline(0.8, color="grey", linewidth=0.6, linestyle="--")
+    for label, values in traces:
+        ax.plot(time * 1e9, values, label=label)
+    ax.axhline(level, color="grey", linewidth=0.6, linestyle="--")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title("-7 dBm burst into 20 pF and 20 kohm, tt, schematic")
-    ax.legend(loc="lower right")
+    ax.set_title(title)
+    ax.legend(loc=legend)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
+
+
+def powerup(out):
+    waves = load(SIM / "gisbulkrect.sim.powerup/spec/powerup/tt/waves.txt")
+    plot(out, "-7 dBm burst into 20 pF and 20 kohm, tt, schematic", waves["time"],
+         [("VOUT", waves["vout"]), ("PGOOD", waves["pgood"])], "lower right", 0.8)
 
 
 def bridge(out):
     nodes = load(SIM / "gisbulkrect.sim.pce/spec/pce/tt/bridge.txt")
-    t = nodes["time"]
-    last = t >= t[-1] - 5 / 915e6
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for name, label in (("rfpb", "RFPB"), ("rfnb", "RFNB"), ("vout", "VOUT")):
-        ax.plot((t[last] - t[last][0]) * 1e9, nodes[name][last], label=label)
-    ax.axhline(0, color="grey", linewidth=0.6)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("V")
-    ax.set_title("Bridge nodes at -7 dBm into 2 kohm, tt, schematic")
-    ax.legend(loc="upper right")
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
+    last = nodes["time"] >= nodes["time"][-1] - 5 / 915e6
+    time = nodes["time"][last] - nodes["time"][last][0]
+    traces = [(label, nodes[name][last]) for name, label in
+              (("rfpb", "RFPB"), ("rfnb", "RFNB"), ("vout", "VOUT"))]
+    plot(out, "Bridge nodes at -7 dBm into 2 kohm, tt, schematic", time, traces, "upper right", 0)
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ RSRC = 50.0
 CSH_MIN = 20e-15
 LEAVES = ["ccouple", "bridge", "wellsw", "testgate", "tload", "clamp", "pgref", "pgcmp"]
 VOUT_20K_MIN = 1.05
+PIN_COLUMNS = ("time", "rfp", "rfn", "ipinp", "ipinn")
 STRETCHES = [1.0, 1.3, 1.6, 2.0]
 
 # what is matched: the macro on its pce bench, or bulkgain's tied-well reference
@@ -60,15 +61,12 @@ def fundamental(t, x):
 
 def core_admittance(pins_path):
     """Differential large-signal admittance at the pins, from the pins record."""
-    with open(pins_path) as handle:
-        names = [power.column_key(n) or n.lower() for n in handle.readline().split()]
-    table = np.loadtxt(pins_path, skiprows=1, ndmin=2)
-    col = dict(zip(names, table.T))
-    t = col["time"]
-    periods = int(200e-9 * F0)
-    sel = t >= t[-1] - periods / F0
-    v = fundamental(t[sel], col["rfp"][sel] - col["rfn"][sel])
-    i = fundamental(t[sel], (col["ipinp"][sel] - col["ipinn"][sel]) / 2)
+    pins = power.read_record(pins_path, PIN_COLUMNS)
+    start, end, _ = power.whole_periods(pins, F0, 200e-9)
+    sel = pins["time"] >= start
+    t = pins["time"][sel]
+    v = fundamental(t, pins["rfp"][sel] - pins["rfn"][sel])
+    i = fundamental(t, (pins["ipinp"][sel] - pins["ipinn"][sel]) / 2)
     y = i / v
     return y.real, y.imag
 

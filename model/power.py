@@ -28,17 +28,17 @@ class RecordError(ValueError):
 
 # reading
 
-def column_key(name):
-    """Map a wrdata vector name to our column name, or None."""
+def column_key(name, columns=COLUMNS):
+    """Map a wrdata vector name to one of the wanted columns, or None."""
     name = name.lower()
     for wrapper in ("v(", "i("):
         if name.startswith(wrapper) and name.endswith(")"):
             name = name[len(wrapper):-1]
             break
-    return name if name in COLUMNS else None
+    return name if name in columns else None
 
 
-def read_record(path):
+def read_record(path, columns=COLUMNS):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into arrays."""
     try:
         with open(path, encoding="ascii") as handle:
@@ -60,13 +60,13 @@ def read_record(path):
 
     positions = {}
     for index, name in enumerate(names):
-        key = column_key(name)
+        key = column_key(name, columns)
         if key is None:
             continue
         if key in positions:
             raise RecordError(f"{path}: column {key} appears twice")
         positions[key] = index
-    missing = [key for key in COLUMNS if key not in positions]
+    missing = [key for key in columns if key not in positions]
     if missing:
         raise RecordError(f"{path}: missing column(s) {', '.join(missing)}")
 
@@ -89,7 +89,7 @@ def read_record(path):
         number = 2 + int(np.argmax(~np.all(np.isfinite(table), axis=1)))
         raise RecordError(f"{path}: line {number} holds a non-finite value")
 
-    record = {key: table[:, positions[key]] for key in COLUMNS}
+    record = {key: table[:, positions[key]] for key in columns}
     check_time(path, record["time"])
     return record
 

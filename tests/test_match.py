@@ -86,14 +86,21 @@ def test_core_admittance_known(tmp_path, g, b):
 
 
 def test_core_admittance_missing_file(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(match.power.RecordError):
         match.core_admittance(tmp_path / "none.txt")
+
+
+def test_core_admittance_truncated(tmp_path):
+    path = tmp_path / "pins.txt"
+    write_pins(path, 1 / 3000, W0 * 180e-15, length=100e-9)
+    with pytest.raises(match.power.RecordError):
+        match.core_admittance(path)
 
 
 def test_core_admittance_garbled(tmp_path):
     path = tmp_path / "pins.txt"
     path.write_text(" time rfp rfn ipinp ipinn\n0 1 2 x 4\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(match.power.RecordError):
         match.core_admittance(path)
 
 
