@@ -4,7 +4,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup pce test unit signoff pending match match-tied sim plots clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(wildcard layout/*.tcl)
+
+.PHONY: setup pce test unit layout signoff pending match match-tied sim plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,10 +18,21 @@ pce: setup
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 
 # every test CI runs
-test: setup unit signoff pending
+test: setup unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# drawn blocks: each script writes build/layout/BLOCK.mag and its device cells
+layout:
+	@mkdir -p build/layout
+	@for script in $(LAYOUTS); do \
+	  block=$$(basename $$script .tcl); \
+	  echo "== magic $$script"; \
+	  rm -f build/layout/$$block.mag; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script </dev/null >build/layout/$$block.log 2>&1; \
+	  test -s build/layout/$$block.mag || { tail -20 build/layout/$$block.log; echo "no layout written for $$block"; exit 1; }; \
+	done
 
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do \
