@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 
-.PHONY: setup pce test unit layout signoff pending match match-tied sim plots clean
+.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep sim plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,6 +56,10 @@ match: setup
 
 match-tied: setup
 	$(PYTHON) model/match.py --tied
+
+# bridge and n-well switch sizes, each with its own match (about 10 minutes a size on one core)
+bridge-sweep: setup
+	$(PYTHON) model/bridge_sweep.py
 
 # README plots from fresh tt runs of pce and powerup
 plots: setup

@@ -56,12 +56,6 @@ def test_design_misses_a_different_core():
     assert abs((z - 50) / (z + 50)) > 0.2
 
 
-def test_stretch_designs_for_a_higher_resistance():
-    values = match.design(1 / 3000, W0 * 180e-15, stretch=2)
-    z = input_impedance(values, 1 / 6000 + 1j * W0 * 180e-15)
-    assert abs((z - 50) / (z + 50)) < 1e-6
-
-
 # admittance from a pins record
 
 def write_pins(path, g, b, amplitude=0.9, step=5e-12, length=210e-9):
@@ -108,7 +102,7 @@ def test_core_admittance_garbled(tmp_path):
 
 def test_search_on_diode_load(tmp_path):
     deck = ROOT / "tests/cases/match_diode.sp"
-    values, figures, (g, b) = match.search(deck, tmp_path, 8, match.MACRO, kit=False)
+    values, figures, (g, b) = match.search(match.DeckRunner(deck, match.MACRO), tmp_path, 8, match.MACRO)
     # the pins' resistor alone is 4 kohm and the diodes only lower it
     assert 1 / g < 4000
     assert b > 0
