@@ -58,6 +58,10 @@ let vdiff = vecmax(rfpb - rfnb)
 let vdrop_p = max(vecmax(rfpb - vout), vecmax(rfnb - vout))
 let vdrop_n = -min(vecmin(rfpb), vecmin(rfnb))
 echo "vfwd_max_v = $&vfwd"
+echo "vfwd_pwell_drain_v = $&fwd_p"
+echo "vfwd_pwell_vss_v = $&fwd_s"
+echo "vfwd_drain_nwell_v = $&fwd_np"
+echo "vfwd_vout_nwell_v = $&fwd_ns"
 echo "vdiff_pk_v = $&vdiff"
 echo "vcrest_over_vout_v = $&vdrop_p"
 echo "vlow_under_vss_v = $&vdrop_n"

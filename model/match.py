@@ -80,7 +80,8 @@ def signoff_sim(bench, corner):
                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
     prefix = f"{bench} {corner}:"
     lines = [line for line in log.stdout.splitlines() if line.startswith(prefix)]
-    if log.returncode != 0 or len(lines) != 1:
+    # a missed row exits non-zero with its figures printed, so only missing figures fail here
+    if len(lines) != 1:
         raise RuntimeError(f"signoff sim {bench} --corner {corner} failed:\n{log.stdout}{log.stderr}")
     figures = {}
     for item in lines[0][len(prefix):].split(","):
