@@ -1,5 +1,6 @@
 # testgate: one row of devices, sources and drains on a channel below, gates on two tracks above
 cd build/layout
+file delete -force testgate.mag
 load testgate
 box values 0 0 0 0
 
@@ -146,7 +147,6 @@ set x [mos xrn n 1 0.15 $x]
 
 # load gate, eight fingers each, strapped by two metal2 bars over both devices
 set pitch 0.48
-set xln_left $x
 at $x 0 $x 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xln w 3 l 0.15 nf 8 guard 1
 set xln_cx [expr {$x + 2.49}]
@@ -211,11 +211,11 @@ foreach tx $ring_taps {
     via1 $tx [track_y 0]
 }
 
-# load gate wiring
-set y_gn_bot [expr {2.285 - 1.775}]
-set y_gn_top [expr {2.285 + 1.775}]
-set y_gp_bot [expr {3.83 - 3.32}]
-set y_gp_top [expr {3.83 + 3.32}]
+# load gate wiring, from the generator's centre and gate pad rows of each device
+set y_gn_bot [expr {(1.5 + 0.785) - (1.5 + 0.275)}]
+set y_gn_top [expr {(1.5 + 0.785) + (1.5 + 0.275)}]
+set y_gp_bot [expr {(3.0 + 0.83) - (3.0 + 0.32)}]
+set y_gp_top [expr {(3.0 + 0.83) + (3.0 + 0.32)}]
 vwire metal1 $xln_gate $y_gn_bot $test_y 0.15
 hwire metal1 $y_gn_bot [expr {$xln_cx - 1.825}] [expr {$xln_gate + 0.15}] 0.115
 hwire metal1 $y_gn_top [expr {$xln_cx - 1.345}] [expr {$xln_gate + 0.15}] 0.115
