@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COPIED = ["circuits", "benches", "model", "signoff"]
+COPIED = ["circuits", "benches", "model", "signoff", "layout"]
 FINGER = 4.0
 DIFFUSION = 0.29
 
@@ -66,6 +66,9 @@ def prepare(candidate, base):
     text = resize(wellsw.read_text(), ["xwp1", "xwn1"], w, l, nf=1)
     w, l = switch(vout_side)
     wellsw.write_text(resize(text, ["xwp2", "xwn2"], w, l, nf=1))
+
+    shutil.copy(ROOT / "Makefile", folder)
+    subprocess.run(["make", "layout"], cwd=folder, check=True, capture_output=True)
     return folder
 
 
@@ -76,8 +79,11 @@ def figures(folder, bench, corner):
     lines = [line for line in log.stdout.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise RuntimeError(f"{folder.name}: {bench} at {corner} printed no figures\n{log.stdout}{log.stderr}")
-    pairs = (item.split("=") for item in lines[0][len(prefix):].split(","))
-    return {name.strip(): float(value) for name, value in pairs}
+    try:
+        return {name.strip(): float(value) for name, value in
+                (item.split("=") for item in lines[0][len(prefix):].split(","))}
+    except ValueError as error:
+        raise RuntimeError(f"{folder.name}: {bench} at {corner}: {lines[0]}") from error
 
 
 def evaluate(candidate, base):
@@ -101,7 +107,7 @@ def evaluate(candidate, base):
 def attempt(candidate, base):
     try:
         return evaluate(candidate, base)
-    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, ValueError, subprocess.SubprocessError) as error:
         return error
 
 

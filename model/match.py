@@ -83,10 +83,11 @@ def signoff_sim(bench, corner):
     # a missed row exits non-zero with its figures printed, so only missing figures fail here
     if len(lines) != 1:
         raise RuntimeError(f"signoff sim {bench} --corner {corner} failed:\n{log.stdout}{log.stderr}")
-    figures = {}
-    for item in lines[0][len(prefix):].split(","):
-        name, _, value = item.partition("=")
-        figures[name.strip()] = float(value)
+    try:
+        figures = {name.strip(): float(value) for name, value in
+                   (item.split("=") for item in lines[0][len(prefix):].split(","))}
+    except ValueError as error:
+        raise RuntimeError(f"signoff sim {bench} --corner {corner} printed no figures: {lines[0]}") from error
     return figures, ROOT / "build/signoff" / f"gisbulkrect.sim.{bench}" / "spec" / bench / corner
 
 
