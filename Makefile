@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 
-.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep sim plots clean
+.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -43,6 +43,15 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench once at the crossings the sign-off corners miss, four benches at a time
+CROSSINGS := ss_hot ff_cold ss_rclow ff_rchigh
+CROSS_BENCHES := pce testmode tgread clamp refstart refmin pgood_th powerup
+crossings:
+	@mkdir -p build
+	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+	  'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner --samples 0 2>&1 | grep -v "^Not a sign-off"; done >build/crossings.BENCH.txt'
+	@cat $(CROSS_BENCHES:%=build/crossings.%.txt)
 
 # one bench at one corner while designing: make sim BENCH=powerup CORNER=ss_cold
 BENCH ?= pce

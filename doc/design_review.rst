@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it by hand at the worst corner. Each finding below gives the case that
 broke the plan, how serious it was, what changed, and the bench or test that now
-covers it. A second reading of the plan added the two cases at the end (R1, R2).
-Where the covering part is not built yet, the row says so, and the part stands
-on the pending list.
+covers it. A second reading of the plan added two cases (R1, R2). The first
+whole macro was then read as netlists and waveforms at every corner, which gave
+RV1 to RV9, and a reading of the revised budgets gave RV10 to RV14 (second
+table). Where the covering part is not built yet, the row says so, and the part
+stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +163,117 @@ on the pending list.
      - clamp_hi prints the PGOOD delay, with no value unless PGOOD stays high
        to the end of the run.
      - pgood_high_power row in clamp_hi, every corner
+
+Review of the first macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV1
+     - PCE at ss_cold was 30.3% on the schematic against a 30% row that binds
+       the extracted core. The board passes 79% of the delivered power, the
+       core converts 38% of the rest, and the PMOS crest drop takes 0.50 V of a
+       0.93 V differential peak. Drawing adds node capacitance.
+     - serious
+     - The bridge was re-sized at ss_cold with a fresh tt match for every size
+       (``make bridge-sweep``, doc/bridge_sizing.rst). FIXME
+     - pce at every corner on the extracted core
+   * - RV2
+     - At -7 dBm both n-well switches stay in weak inversion. Tied wells give
+       the conducting PMOS a forward body bias, which lowers its threshold,
+       while the junction current at 0.3 V is negligible, so bulk biasing reads
+       -0.76 points at tt.
+     - serious
+     - No circuit fix at -7 dBm with the specification's devices. The sizing
+       sweep shows the same effect from the other side: an n-well held nearer
+       the crest costs 3 points at ss_cold. The bulk gain against input power
+       is a make target that comes with the model.
+     - bulkgain at tt, bulk-gain sweep (pending)
+   * - RV3
+     - VOUT settled at -7 dBm into 20 kohm was 0.921 V at ff_hot, the highest
+       rising threshold the specification allows, so a detector at its upper
+       edge asserts late or never.
+     - serious
+     - The light-load charge goes back out through the cross-coupled PMOS
+       (see RV11). Project row light_load holds 0.95 V at every corner. FIXME
+     - light_load row on powerup
+   * - RV4
+     - The rising threshold's 30-sample sigma was 63 to 87 mV, so mean plus
+       3 sigma reached 1.09 V, while three quarters of the idle budget went
+       unused.
+     - serious
+     - FIXME detector
+     - pgood_vth, 30 samples at every corner, idle_drain
+   * - RV5
+     - The reference settled 448 ns (tt) and 645 ns (ss_cold) after a 100 ns
+       ramp, against 300 ns.
+     - serious
+     - FIXME detector
+     - ref_startup at both ramps, ``make refstart-sweep``
+   * - RV6
+     - After a burst PGOOD followed VOUT down to 0.03 to 0.31 V.
+     - serious
+     - FIXME detector
+     - fall_level and no_low_pgood rows in burstend
+   * - RV7
+     - The clamp knee was 1.22 V at ff_hot, and nothing read the clamp's
+       current at the light-load level.
+     - minor
+     - FIXME clamp
+     - clamp bench, clamp_leak row in the clamp's own configuration
+   * - RV8
+     - The idle drain was read in one latched state only.
+     - minor
+     - idle latches RFNB low and then RFPB low, each in its own run, and
+       prints the larger drain. On the schematic both read 0.770 uA at tt.
+     - idle_drain
+   * - RV9
+     - In TEST the bridge draws 7.7 to 8.6 mA from each forced node.
+     - minor
+     - RFPB, RFNB and VOUT metal in the bridge layout is sized for 10 mA.
+     - testmode on the extracted core
+   * - RV10
+     - At 50 mV of hysteresis and 50 ns of falling delay, PGOOD dropped at
+       0.66 V on a 1.9 mV/ns fall at tt.
+     - serious
+     - Hysteresis 30 to 50 mV and a falling delay of at most 20 ns at ss_cold,
+       so that PGOOD falls above 0.69 V. FIXME
+     - fall_level and no_low_pgood rows
+   * - RV11
+     - VOUT into 20 kohm tracks the PMOS threshold (1.012 V at tt, 0.921 V at
+       ff_hot), and a wider PMOS for RV1 lowers it further.
+     - serious
+     - The sweep sizes the bridge for both at once. FIXME
+     - light_load row, doc/bridge_sizing.rst
+   * - RV12
+     - A mean of 0.83 V plus 3 times 30 mV is exactly 0.920 V, and the sigma of
+       30 fixed-seed samples scatters by about 13%, so a design at 30 mV fails
+       for about half of the seeds.
+     - serious
+     - The detector is designed for a sigma of at most 24 mV with corner means
+       within 30 mV of 0.80 V. FIXME
+     - pgood_vth
+   * - RV13
+     - At -12 dB return loss 6.3% is reflected, so a -10 dB row lets ss_cold
+       lose 2 points. A match set once goes stale when a block is drawn later,
+       and the wires between drawn cells are in no extracted cell.
+     - serious
+     - The return_loss row is -20 dB. ``make match`` runs through signoff, so
+       it sees the extraction of every drawn block, and it is run again after
+       each layout change of bridge, wellsw or testgate. The level files keep
+       the estimated loads of the wires between drawn cells.
+     - return_loss row, pce on the extracted core
+   * - RV14
+     - The clamp budget allowed 1.85 V on VOUT while the bridge's devices see
+       about 0.40 V more, so stress could reach 2.25 V.
+     - serious
+     - VOUT at +5 dBm at most 1.50 V at every corner, overshoot and the TEST
+       release included. FIXME clamp
+     - vout_max and stress rows in clamp_hi
