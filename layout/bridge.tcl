@@ -109,19 +109,21 @@ proc mos {name type nf u y side} {
     return [expr {$u + 2.0 * $hx}]
 }
 
-# Each strip is strapped with metal2 over its whole length and carried out of the device:
-# drains (odd strips) to y_drain, sources to y_source. The straps stay off the gates.
+# Each strip takes via1 on the half of it toward its plate, and a metal2 strap from there
+# out of the device: drains (odd strips) to y_drain, sources to y_source. Drain and source
+# straps never run side by side, and no strap crosses a gate.
 proc comb {name y_drain y_source} {
     global dev finger_w
     set cy $dev($name,cy)
     set reach [expr {$finger_w / 2.0 - 0.25}]
     set j 0
     foreach x $dev($name,strips) {
-        for {set y [expr {$cy - $reach}]} {$y <= $cy + $reach + 0.001} {set y [expr {$y + 0.5}]} {
-            via1 $x $y
-        }
         set y_end [expr {$j % 2 ? $y_drain : $y_source}]
-        vwire metal2 $x [expr {$y_end > $cy ? $cy - $reach - 0.16 : $cy + $reach + 0.16}] $y_end 0.16
+        set toward [expr {$y_end > $cy ? 1 : -1}]
+        for {set d 0.25} {$d <= $reach + 0.001} {set d [expr {$d + 0.5}]} {
+            via1 $x [expr {$cy + $toward * $d}]
+        }
+        vwire metal2 $x [expr {$cy + $toward * 0.09}] $y_end 0.16
         incr j
     }
 }
