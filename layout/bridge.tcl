@@ -5,11 +5,10 @@ load bridge
 box values 0 0 0 0
 
 # sizes, total width per device, at L 0.15
-set finger_w 4
 set nmos_w 32
+set nmos_nf 8
 set pmos_w 128
-set nmos_nf [expr {$nmos_w / $finger_w}]
-set pmos_nf [expr {$pmos_w / $finger_w}]
+set pmos_nf 32
 
 proc at {x1 y1 x2 y2} {
     box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -75,8 +74,9 @@ proc tap {kind x1 y1 x2 y2 {contacts 1} {metal 0}} {
 # axis on one side (-1 left, +1 right). The left copy is the right one flipped, so the
 # alternating gate contacts mirror too, and the ring metal ends up on the outer side.
 # Fingers are counted from the axis: strip j odd is the drain, even the source.
-proc mos {name type nf u y side} {
-    global dev finger_w
+proc mos {name type w nf u y side} {
+    global dev
+    set finger_w [expr {double($w) / $nf}]
     set pitch 0.48
     set hx [expr {0.57 + $nf * $pitch / 2.0}]
     set hy [expr {($type eq "n" ? 0.785 : 0.83) + $finger_w / 2.0}]
@@ -101,6 +101,7 @@ proc mos {name type nf u y side} {
         lappend strips [expr {$side * ($u + 0.57 + $j * $pitch)}]
     }
     set dev($name,strips) $strips
+    set dev($name,finger_w) $finger_w
     set dev($name,cy) $cy
     set dev($name,gate_dy) [expr {$finger_w / 2.0 + ($type eq "n" ? 0.275 : 0.32)}]
     set dev($name,outer) [expr {$side * ($u + 2.0 * $hx)}]
@@ -113,9 +114,9 @@ proc mos {name type nf u y side} {
 # out of the device: drains (odd strips) to y_drain, sources to y_source. Drain and source
 # straps never run side by side, and no strap crosses a gate.
 proc comb {name y_drain y_source} {
-    global dev finger_w
+    global dev
     set cy $dev($name,cy)
-    set reach [expr {$finger_w / 2.0 - 0.25}]
+    set reach [expr {$dev($name,finger_w) / 2.0 - 0.25}]
     set j 0
     foreach x $dev($name,strips) {
         set y_end [expr {$j % 2 ? $y_drain : $y_source}]
@@ -158,7 +159,7 @@ set spine_u 0.6
 # NMOS, 0.5 um inside their holes
 set nmos_y 0.0
 foreach side {-1 1} name {mnp mnn} {
-    set nmos_outer [mos $name n $nmos_nf [expr {$hole_inner + 0.5}] $nmos_y $side]
+    set nmos_outer [mos $name n $nmos_w $nmos_nf [expr {$hole_inner + 0.5}] $nmos_y $side]
 }
 set hole_outer [expr {$nmos_outer + 0.5}]
 set hole_bottom [expr {$nmos_y - 0.5}]
@@ -171,7 +172,7 @@ set dnwell_top [expr {$hole_top + $ring_inside}]
 set nwell_inner 0.7
 set pmos_y [expr {$dnwell_top + 4.5 + 0.3}]
 foreach side {-1 1} name {mpp mpn} {
-    set pmos_outer [mos $name p $pmos_nf [expr {$nwell_inner + 0.3}] $pmos_y $side]
+    set pmos_outer [mos $name p $pmos_w $pmos_nf [expr {$nwell_inner + 0.3}] $pmos_y $side]
     rect nwell [expr {$side * $nwell_inner}] [expr {$pmos_y - 0.265}] \
         [expr {$side * ($pmos_outer + 0.265)}] [expr {$dev($name,top) + 0.265}]
 }
@@ -209,8 +210,11 @@ set vout_half [expr {$pmos_outer + 1.1}]
 set vss_top [expr {$dnwell_bottom - $ring_outside - 0.3}]
 set vss_bottom [expr {$vss_top - 5.0}]
 set vss_half [expr {$tap_u + 0.3}]
+# RF plates on metal2, with metal3 added over the NMOS where the test current converges
+set rf_neck [expr {abs([lindex $dev(mnn,strips) end]) + 0.3}]
 foreach side {-1 1} {
     rect metal2 [expr {$side * $rf_inner}] $rf_bottom [expr {$side * $rf_outer}] $rf_top
+    plate [expr {$side * $rf_inner}] $rf_bottom [expr {$side * $rf_neck}] $rf_top
 }
 plate [expr {-$vout_half}] $vout_bottom $vout_half $vout_top
 plate [expr {-$vss_half}] $vss_bottom $vss_half $vss_top
