@@ -105,7 +105,6 @@ proc mos {name type w nf u y side} {
     set dev($name,cy) $cy
     set dev($name,gate_dy) [expr {$finger_w / 2.0 + ($type eq "n" ? 0.275 : 0.32)}]
     set dev($name,outer) [expr {$side * ($u + 2.0 * $hx)}]
-    set dev($name,inner) [expr {$side * $u}]
     set dev($name,top) [expr {$y + 2.0 * $hy}]
     return [expr {$u + 2.0 * $hx}]
 }
@@ -210,6 +209,7 @@ set vout_half [expr {$pmos_outer + 1.1}]
 set vss_top [expr {$dnwell_bottom - $ring_outside - 0.3}]
 set vss_bottom [expr {$vss_top - 5.0}]
 set vss_half [expr {$tap_u + 0.3}]
+
 # RF plates on metal2, with metal3 added over the NMOS where the test current converges
 set rf_neck [expr {abs([lindex $dev(mnn,strips) end]) + 0.3}]
 foreach side {-1 1} {

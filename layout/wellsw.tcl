@@ -54,7 +54,6 @@ proc port_label {name layer x y} {
 }
 
 # channel below the devices, gate tracks above
-set pitch 0.75
 array set track {vout -1.0 vss -1.75 node -2.5 pwell -3.25 nwell -4.0}
 array set top {vss 6.2 node 6.95 vout 7.7}
 
@@ -202,7 +201,7 @@ proc half {side pw nw} {
     link [expr {$side * ($gap_middle - 1.2)}] node node
     link [expr {$side * ($gap_middle + 1.2)}] vout vout
 
-    # sources and drains, drains (the well) on the strips nearer the axis
+    # sources and drains, the well on the even strips from the axis
     strips $s1 pwell node
     strips $s2 pwell vss
     strips $w1 nwell node
