@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 
-.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim plots clean
+.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim plots layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -76,6 +76,20 @@ plots: setup
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 	signoff sim signoff/gisbulkrect.toml powerup --corner tt
 	$(PYTHON) doc/plots.py
+
+# doc/layout.png from the drawn blocks, through the GDS that Magic writes
+layout-plot: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/plot
+	@for script in $(LAYOUTS); do \
+	  block=$$(basename $$script .tcl); \
+	  echo "== gds $$block"; \
+	  rm -f build/plot/$$block.gds; \
+	  printf 'cd build/layout\nload %s\ngds write ../plot/%s.gds\nquit -noprompt\n' $$block $$block | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) >build/plot/$$block.log 2>&1; \
+	  test -s build/plot/$$block.gds || { tail -20 build/plot/$$block.log; echo "no GDS written for $$block"; exit 1; }; \
+	done
+	$(PYTHON) doc/layout_plot.py
 
 clean:
 	rm -rf build
