@@ -1,14 +1,17 @@
 * bridge: gate-cross-coupled full-wave bridge, bodies on the switched wells
 .subckt bridge RFPB RFNB VOUT VSS PWP PWN NWP NWN
 
+* Junction areas follow the drawn finger pitch, 0.33 um of diffusion between gates.
+
 * low side, each in its own deep n-well pocket
-* 32 um in 8 fingers: keeps the low node within 0.2 V of VSS at -7 dBm, tt
-xmnp RFPB RFNB VSS PWP sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9
-xmnn RFNB RFPB VSS PWN sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.3 ps=42.9
+* 24 um in 6 fingers: narrower loses PCE at tt, wider conducts back at light load and
+* lowers VOUT into 20 kohm (0.921 V at 32 um, 0.935 V at 24 um, ff_hot)
+xmnp RFPB RFNB VSS PWP sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.96 as=5.28 pd=25.98 ps=34.64
+xmnn RFNB RFPB VSS PWN sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.96 as=5.28 pd=25.98 ps=34.64
 
 * high side
-* 128 um in 32 fingers: the PMOS threshold sets the crest drop, so it takes most of the
-* node capacitance; PCE flattens past this (39% at 192 um, tt, schematic sweep)
-xmpp RFPB RFNB VOUT NWP sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.6 as=19.7 pd=137 ps=146
-xmpn RFNB RFPB VOUT NWN sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.6 as=19.7 pd=137 ps=146
+* 160 um in 40 fingers: the PMOS threshold sets the crest drop, so it takes most of the
+* node capacitance. Wider lowers the light-load level and forward-biases the drain junction.
+xmpp RFPB RFNB VOUT NWP sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=26.4 as=27.72 pd=173.2 ps=181.9
+xmpn RFNB RFPB VOUT NWN sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=26.4 as=27.72 pd=173.2 ps=181.9
 .ends bridge

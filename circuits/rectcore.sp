@@ -4,19 +4,18 @@ xcc RFP RFN RFPB RFNB ccouple
 xbr RFPB RFNB VOUT VSS PWP PWN NWP NWN bridge
 xsw RFPB RFNB VOUT VSS PWP PWN NWP NWN wellsw
 
-* wire loads
-* MIM bottom plates over field
-cwrfp RFP VSS 60f
-cwrfn RFN VSS 60f
-* bridge nodes: top plates, bridge drains and the switch sources
-cwrfpb RFPB VSS 25f
-cwrfnb RFNB VSS 25f
-* two pocket junctions a p-well (bridge and switch pockets) against the deep n-well at VOUT
-cwpwp PWP VOUT 40f
-cwpwn PWN VOUT 40f
-* n-wells of the bridge PMOS and its switches against the substrate
-cwnwp NWP VSS 40f
-cwnwn NWN VSS 40f
-* deep n-well floors and VOUT metal
-cwvout VOUT VSS 80f
+* wire loads between cells; the drawn bridge and well switches carry their own
+* MIM bottom plates over field, two 31 um squares of metal3 (12.4 aF/um2, 41 aF/um) and the pin run
+cwrfp RFP VSS 40f
+cwrfn RFN VSS 40f
+* MIM top plates and the 10 mA runs from the plates to the bridge and the switches
+cwrfpb RFPB VSS 12f
+cwrfnb RFNB VSS 12f
+* ties between the bridge's pockets and n-wells and the switches'
+cwpwp PWP VSS 3f
+cwpwn PWN VSS 3f
+cwnwp NWP VSS 3f
+cwnwn NWN VSS 3f
+* VOUT metal to the clamp, the test gates and the detector
+cwvout VOUT VSS 40f
 .ends rectcore

@@ -3,10 +3,10 @@
 xcc RFP RFN RFPB RFNB ccouple
 xbr RFPB RFNB VOUT VSS VSS VSS VOUT VOUT bridge
 
-* wire loads, as in rectcore less the switch pockets
-cwrfp RFP VSS 60f
-cwrfn RFN VSS 60f
-cwrfpb RFPB VSS 25f
-cwrfnb RFNB VSS 25f
-cwvout VOUT VSS 140f
+* wire loads between cells, as in rectcore less the switches
+cwrfp RFP VSS 40f
+cwrfn RFN VSS 40f
+cwrfpb RFPB VSS 12f
+cwrfnb RFNB VSS 12f
+cwvout VOUT VSS 40f
 .ends rectcore_tied

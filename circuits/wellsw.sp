@@ -9,12 +9,14 @@ xsn1 PWN VSS RFNB PWN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xsn2 PWN RFNB VSS PWN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * n-wells to the higher of node and VOUT
-* Sized 8:1 on purpose. At -7 dBm the crest is only 0.4 to 0.5 V above VOUT, under the lvt
-* threshold, so the node-side switch works in weak inversion and must outpull the VOUT-side
-* one to keep the drain junction under 0.3 V forward at ss_cold. The wide one also holds the
-* well in TEST with 0.3 V of drive.
-xwp1 NWP VOUT RFPB NWP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* At -7 dBm the crest is only 0.35 to 0.45 V above VOUT, under the lvt threshold, so both
+* switches work in weak inversion and the well settles where they balance. A lower well
+* gives the conducting PMOS forward body bias, worth about 2 points of PCE per 100 mV at
+* ss_cold, but forward-biases its drain junction. The 12:1 pair puts the well just inside
+* the 0.3 V junction limit at ss_cold with the 160 um bridge PMOS, and the wide one also
+* holds the well in TEST with 0.3 V of drive.
+xwp1 NWP VOUT RFPB NWP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.64 as=2.64 pd=17.32 ps=17.32
 xwp2 NWP RFPB VOUT NWP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn1 NWN VOUT RFNB NWN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xwn1 NWN VOUT RFNB NWN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.64 as=2.64 pd=17.32 ps=17.32
 xwn2 NWN RFNB VOUT NWN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends wellsw

@@ -42,6 +42,20 @@ Stale match in a sweep
    smaller bridge. With its own match the same bridge reaches 38.4% from a
    discharged start, the same as from a precharged one.
 
+No bridge size meets both PCE at ss_cold and the light-load level
+   Re-sizing for 33% at ss_cold and 0.95 V into 20 kohm at ff_hot (each size
+   with its own match) found no size that reaches both within the 0.3 V
+   junction row. A wider PMOS raises PCE at ss_cold and lowers the light-load
+   level, a narrower NMOS does the reverse, and a weaker VOUT-side n-well
+   switch cost 3.4 points at ss_cold because the well lost its forward body
+   bias. The bridge is drawn at 160/24 um with a 12:1 n-well switch pair
+   (31.5% and 0.919 V on the schematic). doc/bridge_sizing.rst has the sweep.
+
+Smaller coupling capacitors
+   Halving the coupling capacitors to cut their bottom-plate load lost 0.3 to
+   0.4 points at ss_cold, because their series reactance grows faster than the
+   load falls. They stay at two 30 um units a side.
+
 Clamp, test gates and their benches
 -----------------------------------
 
@@ -54,10 +68,27 @@ Clamp overshoot
    keeps the step overshoot under 2 mV.
 
 Clamp knee spread
-   The knee at 100 uA spreads from 1.22 V at ff_hot to 1.54 V at ss_cold, wider
-   than the 0.10 V budget, because the diode and shunt thresholds add. Raising
-   it would break 1.70 V at 1.7 mA at ss_cold, which has 40 mV to spare. This
-   stands open.
+   The knee at 100 uA spread from 1.22 V at ff_hot to 1.54 V at ss_cold, wider
+   than a 0.10 V budget, because the diode and shunt thresholds add. That
+   budget was replaced by two bounds: VOUT at +5 dBm at most 1.50 V at ss_cold,
+   and under 1 uA at 1.0 V at ff_hot.
+
+Clamp current below the knee
+   Two thirds of the old clamp's 1.16 uA at 1.0 V at ff_hot was the diode and
+   resistor branch, not the shunt. A diode at L 1 (higher, sharper threshold)
+   into 460 kohm brought it to 0.56 uA with the knee at 1.45 V at tt, and a
+   600 um shunt still sinks 1.7 mA at 1.71 V at ss_cold.
+
+Diode gate area as a kick capacitor
+   A large, long diode (60/4 um) with 1 Mohm drew 166 uA on a 2 mV/ns ramp at
+   ff_hot, because its gate area couples the shunt gate to the n-well at VOUT.
+   The diode is kept at 30 um2 of gate.
+
+clamp_hi barely loads the clamp
+   With no clamp at all clamp_hi reads 1.414, 1.491 and 1.325 V, because the
+   rectifier through the 2 kohm match holds VOUT near 1.48 V at ss_cold with
+   only about 20 uA in the clamp. The bound at ss_cold is therefore set by the
+   rectifier, with about 10 mV to spare whatever the clamp does.
 
 Weak load gate
    The first load gate (12 um NMOS, 4 um PMOS) was 850 ohm at VOUT 1.17 V,
@@ -137,6 +168,43 @@ Fast-fall trial on the comparator
    VOUT by 25 to 30 ns. The reference's branch current sags 40 to 50% while
    VOUT falls at 2 mV/ns. The fix starts in pgref, with a branch current held
    against a falling VOUT and a ready signal that waits for it.
+
+Layout
+------
+
+Guard-ring contacts too close
+   Abutting devices whose guard rings differ in height, and contact arrays on
+   both the horizontal and vertical segments of a tap ring, put ring contacts
+   closer than licon.2 allows. Devices are placed 0.5 um apart with their
+   bottom ring segments joined in local interconnect, and tap rings take
+   contacts on their vertical segments only.
+
+Via pitch on a finger strip
+   Two via1 on one 0.23 um finger strip at 0.45 um pitch left a 0.13 um
+   metal1 notch (met1.2). The pitch is 0.5 um, and metal1 runs past the via
+   ends for the one-direction overlap rule.
+
+Corner vias of one guard ring
+   Guard-ring vias on two adjacent sides of one generated device overlap at
+   the corner (mcon width and spacing), so only opposite sides are used.
+
+Bridge node capacitance
+   Full-length metal2 straps on every strip put drain and source straps side
+   by side 0.16 um apart, giving 41.7 fF from RFPB to VOUT. Each strip now
+   takes vias only on the half toward its own plate, which gives 29.0 fF.
+
+Mirror broken by gate contacts
+   At L below 0.26 um with several fingers the generator alternates gate
+   contacts top and bottom, so a mirrored placement is not symmetric. The left
+   devices are the right ones flipped, with the ring metal on the outer side.
+
+Crest drop on a capacitance-only extraction
+   A DC row judged on a capacitance-only extraction equals the schematic, so a
+   layout margin tests nothing. The bridge's own configuration extracts "rc".
+
+A test gate row met only on the schematic
+   Listing tload as a cell with no layout made the test gates' row fail as met
+   on the schematic. The bench includes the tload netlist instead.
 
 Benches
 -------

@@ -5,10 +5,10 @@ load bridge
 box values 0 0 0 0
 
 # sizes, total width per device, at L 0.15
-set nmos_w 32
-set nmos_nf 8
-set pmos_w 128
-set pmos_nf 32
+set nmos_w 24
+set nmos_nf 6
+set pmos_w 160
+set pmos_nf 40
 
 proc at {x1 y1 x2 y2} {
     box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \

@@ -67,6 +67,17 @@ def prepare(candidate, base):
     w, l = switch(vout_side)
     wellsw.write_text(resize(text, ["xwp2", "xwn2"], w, l, nf=1))
 
+    # drawn cells are simulated from their layout, so the scripts get the same sizes
+    layout = {"bridge": {"pmos": float(pmos), "nmos": float(nmos)},
+              "wellsw": {"node_switch": switch(node_side)[0], "vout_switch": switch(vout_side)[0]}}
+    for cell, sizes in layout.items():
+        script = folder / "layout" / f"{cell}.tcl"
+        text = script.read_text()
+        for name, w in sizes.items():
+            text = re.sub(rf"^set {name}_w \S+", f"set {name}_w {w:g}", text, flags=re.M)
+            text = re.sub(rf"^set {name}_nf \S+", f"set {name}_nf {max(1, round(w / FINGER))}", text, flags=re.M)
+        script.write_text(text)
+
     shutil.copy(ROOT / "Makefile", folder)
     subprocess.run(["make", "layout"], cwd=folder, check=True, capture_output=True)
     return folder

@@ -1,0 +1,143 @@
+Bridge sizing
+=============
+
+The bridge has to do two jobs that pull against each other. Into 2 kohm at
+-7 dBm it must convert well at ss_cold, where the pfet_01v8 threshold is
+highest, and into 20 kohm it must hold VOUT at least 0.95 V at ff_hot, where
+the threshold is lowest. The first bridge (PMOS 128 um, NMOS 32 um, n-well
+switches 8 um and 1 um) gave 30.3% at ss_cold and 0.921 V into 20 kohm at
+ff_hot, both on the schematic.
+
+Where the power goes
+--------------------
+
+Into 2 kohm the PMOS works near its threshold at the crest, so PCE at ss_cold
+is set by the crest drop (0.4 to 0.5 V above VOUT). Two things lower it: a
+wider PMOS, and forward body bias from an n-well that sits below the crest.
+The n-well is not held at either rail at this power. Both n-well switches are
+in weak inversion and the well settles where they balance, typically 30 to
+100 mV above VOUT. The lower the well, the lower the PMOS threshold while it
+conducts, and the more the drain junction forward-biases at the crest. With a
+weak VOUT-side switch (0.42 um at L 1) the well rose toward the crest, the
+forward bias fell to 0.15 V and PCE at ss_cold fell by 3.4 points. So the
+useful range for the well is set by the 0.3 V junction row, and the switch
+ratio is chosen to sit just inside it.
+
+Into 20 kohm the PMOS is fully on at the crest (the crest stands only 64 mV
+above VOUT at ff_hot), so VOUT follows the swing of the bridge nodes. What
+limits the swing is the charge that flows back out of VOUT while a node falls
+below VOUT and its PMOS gate, the opposite node, is still low. That window
+grows as the PMOS threshold falls, which is why VOUT drops from 1.01 V at tt to
+0.92 V at ff_hot. A narrower NMOS helps here because it conducts less while
+its drain rises from the trough, and a wider PMOS hurts. The n-well cannot
+help at this load, since the crest is barely above VOUT.
+
+Sweep
+-----
+
+Each size was given its own match at tt by ``make match`` before the corner
+runs, because a shared match mixes detuning into the comparison. The figures
+come from ``make bridge-sweep`` (model/bridge_sweep.py, one scratch copy of
+the project a size), on the schematic with the estimated wire loads of the
+first macro and junction areas for 0.29 um of diffusion between gates.
+Widths are in um, written PMOS/NMOS/node-side switch/VOUT-side switch, and a
+switch given as W:L has that length (the others are at L 0.35). The forward
+bias is the largest over the four bridge junctions at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - PCE tt
+     - PCE ss_cold
+     - PCE ff_hot
+     - VOUT 20 kohm, ff_hot
+     - Forward bias, ss_cold
+   * - 128/32/8/1 (first cut)
+     - 38.0%
+     - 30.3%
+     - 43.0%
+     - 0.921 V
+     - 0.265 V
+   * - 128/24/8/1
+     - 37.4%
+     - 31.1%
+     - 41.4%
+     - 0.935 V
+     - 0.297 V
+   * - 144/24/8/1
+     - 37.5%
+     - 31.8%
+     - 41.2%
+     - 0.926 V
+     - 0.315 V
+   * - 160/24/8/1
+     - 37.5%
+     - 32.2%
+     - 40.7%
+     - 0.919 V
+     - 0.328 V
+   * - 160/24/12/1
+     - 37.4%
+     - 31.5%
+     - 40.7%
+     - 0.919 V
+     - 0.293 V
+   * - 160/20/8/1
+     - 36.8%
+     - 32.0%
+     - 39.3%
+     - 0.927 V
+     - 0.328 V
+   * - 128/16/8/1
+     - 36.1%
+     - 31.5%
+     - 38.7%
+     - 0.955 V
+     - 0.329 V
+   * - 128/16/12/1
+     - 36.0%
+     - 31.1%
+     - 38.7%
+     - 0.956 V
+     - 0.310 V
+   * - 144/16/12/1
+     - 36.0%
+     - 31.4%
+     - 38.3%
+     - 0.947 V
+     - 0.312 V
+   * - 160/24/8/0.42:1
+     - 37.0%
+     - 28.8%
+     - 40.4%
+     - 0.915 V
+     - 0.150 V
+   * - 160/24/8/0.42:2
+     - 36.4%
+     - 28.6%
+     - 40.1%
+     - 0.912 V
+     - 0.138 V
+   * - 192/24/8/0.42:1
+     - 37.1%
+     - 29.1%
+     - 39.5%
+     - 0.902 V
+     - 0.157 V
+
+Two more runs halved the coupling capacitors (one 30 um MIM a side, bottom
+plate load halved) with 160/24/12/1 and 128/24/8/1. PCE at ss_cold fell to
+31.1% and 30.8%, so the coupling capacitors stay at two units a side.
+
+Choice
+------
+
+No size reaches both 33% at ss_cold and 0.95 V at ff_hot within the 0.3 V
+junction row. The sizes that reach 0.95 V (NMOS 16 um) give 31.1% at ss_cold
+and need a stronger node-side switch still, which costs more PCE. The PCE row
+binds the extracted core, while the light-load row is our own guard for the
+detector, so the bridge is drawn at 160/24/12/1, the best PCE at ss_cold with
+the junction row met. Its light-load level of 0.92 V stays on the pending list.
+The netlist now uses the drawn junction areas (0.33 um between gates), and the
+figures of this size on the drawn core are in the README.
