@@ -6,12 +6,12 @@ xdut vout 0 pgood pgood
 cload pgood 0 50f
 
 .control
-save v(vout) v(xdut.vref) v(xdut.xref.nr) v(xdut.vbp) v(xdut.xcmp.cs)
+save v(vout) v(xdut.vref) v(xdut.xref.s2) v(xdut.xcmp.st1) v(xdut.xcmp.cs2)
 dc vsrc 1.8 0.4 -0.005
 
-* Branch current as the drop on the reference resistor, comparator bias as the drop on its source resistor
-let ibr = v(vout) - v(xdut.xref.nr)
-let icmp = v(xdut.xcmp.cs)
+* Branch current as the drop on the core's resistor, comparator bias as the drop on the input stage's tail resistor
+let ibr = v(xdut.xref.s2)
+let icmp = v(xdut.xcmp.st1)
 let flag_vref = abs(v(xdut.vref)/v(xdut.vref)[0] - 1) gt 0.05
 let flag_ibr = abs(ibr/ibr[0] - 1) gt 0.05
 let flag_icmp = abs(icmp/icmp[0] - 1) gt 0.05

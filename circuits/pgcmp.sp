@@ -1,35 +1,47 @@
-* pgcmp: divider, current-mode comparator and PGOOD driver
-.subckt pgcmp VOUT VSS VBP READY PGOOD
+* pgcmp: divider, comparator and PGOOD driver
+.subckt pgcmp VOUT VSS VREF VG READY PON PGOOD
 
-* divider, 0.25 uA at 0.8 V
-xrt1 VOUT NT1 VSS sky130_fd_pr__res_high_po w=0.35 l=428
-xrt2 NT1 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=428
-xrb1 TAP NB1 VSS sky130_fd_pr__res_high_po w=0.35 l=470
-xrb2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=0.35 l=470
-xrb3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=0.35 l=470
-xrb4 NB3 HYST VSS sky130_fd_pr__res_high_po w=0.35 l=470
-xrb5 HYST VSS VSS sky130_fd_pr__res_high_po w=0.35 l=245 $ sets the hysteresis
+* divider, about 0.17 uA at 0.8 V: TAP = VOUT*RB/(RT+RB+RH), and RH is shorted while PGOOD
+* is low, which raises the rising threshold. xct compensates the tap's capacitance to VSS.
+xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2250 $ 2.25 Mohm
+xrb TAP NH VSS sky130_fd_pr__res_high_po w=0.35 l=2350 $ 2.35 Mohm
+xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 0.18 Mohm, sets the hysteresis
+xmh NH PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* Shorting the bottom segment while PGOOD is low raises the trip point.
-xmh HYST PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well below xrb5
+* stage 1: native pair at VREF's level, resistive loads, tail mirrored from VG
+* ST1 reads the tail current for refmin (drop on RT1)
+xn1a D1A TAP CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn1b D1B VREF CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=642 $ 600 kohm
+xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=642
+xc1 CS1 VG CT1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native cascode holds the tail's drain near VG
+xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53.5 $ 50 kohm
 
-* comparator
-xmc1 CMP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies of xmp1
-xmc2 CMP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc3 CMP TAP CS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of the xmn2 diode
-xmc4 CMP TAP CS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 2: lvt pair on stage 1's outputs, PMOS diode loads, mirrored push-pull output
+* CMP is high while TAP is above VREF
+xn2a D2A D1B CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2b D2B D1A CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2a D2A D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b D2B D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3b D3 D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3a D3 D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn3b CMP D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The source drop is 3.4 times the reference's PTAT step, which cancels most of the VGS drift with temperature.
-xrs1 CS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-xrs2 NS1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400
-
-* gate with READY and drive
-xmi1 ABOVE CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2 ABOVE CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg1 PGOODB ABOVE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg2 PGOODB READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg3 PGOODB ABOVE NG VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair at twice the width
-xmg4 NG READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmd1 PGOOD PGOODB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 fF in a few ns
-xmd2 PGOOD PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PGOOD = NOR(CMPB, READYB): the falling path is one inverter and a parallel pull-down.
+* lvt NMOS are drawn at L = 0.5 um, where they are strongest at low gate drive.
+xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1p READYB READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1n READYB READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1p NO CMPB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo2p PGOOD READYB NO VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo1n PGOOD CMPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo2n PGOOD READYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 PGOOD PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the zero-state node holds PGOOD low
+xh1p PGOODB PGOOD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1n PGOODB PGOOD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pgcmp

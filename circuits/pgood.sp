@@ -1,11 +1,12 @@
 * pgood: power-good detector level
 .subckt pgood VOUT VSS PGOOD
-* VLOOP is the mirror gate, brought out so that the loop can be opened in a testbench
-xref VOUT VSS VBP VREF VREF READY pgref
-xcmp VOUT VSS VBP READY PGOOD pgcmp
+* VG and VGL are joined here; refloop opens the loop between them
+xref VOUT VSS VREF VG VG READY PON pgref
+xcmp VOUT VSS VREF VG READY PON PGOOD pgcmp
 
 * wire loads
-cw1 VBP VSS 3f
-cw2 VREF VSS 2f
+cw1 VREF VSS 3f
+cw2 VG VSS 3f
 cw3 READY VSS 2f
+cw4 PON VSS 2f
 .ends pgood

@@ -1,37 +1,63 @@
-* pgref: self-biased reference for the power-good detector
-.subckt pgref VOUT VSS VBP VREF VLOOP READY
+* pgref: reference for the power-good detector
+* VREF = a*N2 + (1-a)*P2 with a = RB/(RA+RB). N2 is an NMOS VGS stacked on the core's
+* dVGS (S2), P2 adds a second dVGS, so VREF holds VGS and two dVGS steps in the ratio that
+* flattens it over the corners. It depends on the branch current only through logarithms.
+.subckt pgref VOUT VSS VREF VG VGL READY PON
 
-* beta multiplier, about 100 nA a branch at tt
-xmp1 VBP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for headroom at ss_cold
-xmp2a VREF VBP NR VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units for k = 4
-xmp2b VREF VBP NR VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2c VREF VBP NR VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2d VREF VBP NR VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1 NC VLOOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xmn2
-xmn2 VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 100 nA
-xmn3 VBP VLOOP NC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode holds xmn1 near 0.1 V
+* core: NMOS beta multiplier, K = 16, about 170 nA a branch at tt
+* VGL is the gate of xm2, joined to VG at the level and brought out so that refloop can open the loop
+* PMOS mirror as self-cascodes, so the copies see the same drain voltage as the diode
+xpda PA X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpdb X X PA VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 m=2 mult=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpca PB X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpcb VG X PB VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 m=2 mult=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc2 X VG Y VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native cascode holds the drain of xm2 near VG
+xm2 Y VGL S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1 S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kohm; S2/R1 is the branch current read by the benches
 
-* PTAT resistor, 480 kohm
-xr1 VOUT NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=117
-xr2 NR1 NR2 VSS sky130_fd_pr__res_high_po w=0.35 l=117
-xr3 NR2 NR3 VSS sky130_fd_pr__res_high_po w=0.35 l=117
-xr4 NR3 NR VSS sky130_fd_pr__res_high_po w=0.35 l=117
+* second dVGS step stacked on S2 (bulks at their sources), and the divider that forms VREF
+xpfa PD2 X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpfb N2 X PD2 VOUT sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 m=2 mult=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb2 N2 N2 S2 S2 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc2 VOUT N2 Q2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc2 Q2 N2 P2 P2 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 P2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra N2 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
+xrb VREF P2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm
 
-* start-up
-* RUN is held low from the zero state and pulled up by a branch copy once the loop runs.
-xmu1 RUN VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one branch current
-xmu2 RUN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a branch when settled, twice the copy while starting
-xmu3 RUN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leak for the zero state
-xmu4 START RUN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips with RUN close to VOUT
-xmu5 START RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms1 VBP START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick, off once RUN is high
+* start-up kick
+* PON is held up by a native current source and lifted with VOUT through xcpon, and is pulled
+* down once VG conducts. While it is high, xkv drives VG from PON and xkx pulls the PMOS gate X
+* down. Both are natives so that the kick works at VOUT = 0.5 V at ss_cold.
+xpon VOUT PON PON VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpon VOUT PON sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xponn PON VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkv VOUT PON VG VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkx X PON VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready
-xmr1 RDLY VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one branch current
-xmr2 RDLY START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset while starting
-xcr RDLY VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
-xmr3 RDYB RDLY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr4 RDYB RDLY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr5 READY RDYB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr6 READY RDYB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* READY: a current comparison of S2 against a replica dVGS. QA carries 6 copy units and QB
+* one, so KR rises once S2 exceeds nUT ln 6, about 65% of its settled value.
+xqfa QA X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqa QA QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqfb KR X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqb KR QA S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkrl KR PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1p KRB KR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1n KRB KR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* KR must hold for about 500 ns (RD charged by a copy of the branch current) before READY
+* rises, because the kick overshoots by up to 3x and the loop then settles over 100 to 200 ns
+xdc RD X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr1 RD KRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdr2 RD PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrd RD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xd1p RDB RD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1n RDB RD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* READY = NOR(RDB, PON)
+xr2p RM RDB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr3p READY PON RM VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr2n READY RDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3n READY PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pgref
