@@ -3,11 +3,11 @@
 
 * divider, about 0.17 uA at 0.8 V: TAP = VOUT*RB/(RT+RB+RH), and RH is shorted while PGOOD
 * is low, which raises the rising threshold. xct compensates the tap's capacitance to VSS.
-xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2250 $ 2.25 Mohm
+xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2300 $ 2.3 Mohm
 xrb TAP NH VSS sky130_fd_pr__res_high_po w=0.35 l=2350 $ 2.35 Mohm
-xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 0.18 Mohm, sets the hysteresis
+xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ 0.35 Mohm, sets the hysteresis
 xmh NH PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * stage 1: native pair at VREF's level, resistive loads, tail mirrored from VG
 * ST1 reads the tail current for refmin (drop on RT1)
