@@ -46,11 +46,11 @@ xkrl KR PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218
 xr1p KRB KR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1n KRB KR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* KR must hold for about 300 ns (RD charged by a copy of the branch current) before READY
+* KR must hold for about 250 ns (RD charged by a copy of the branch current) before READY
 * rises, because the kick overshoots by up to 3x and the loop then settles over 100 to 200 ns.
 * Below about 0.45 V at ss_cold leakage can lift KR with no branch current at all, so PON
 * resets RD through a native (xdr2) that still conducts at those levels.
-xdc RD X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdc RD X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdr1 RD KRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdr2 RD PON VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrd RD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -62,4 +62,5 @@ xr2p RM RDB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.24
 xr3p READY PON RM VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr2n READY RDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr3n READY PON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4n READY PON VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds READY at VSS while the logic is short of supply
 .ends pgref
