@@ -30,6 +30,7 @@ xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 xp3b D3 D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3a D3 D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn3b CMP D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlk CMP VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few nA, so a starved stage 2 reads low
 
 * PGOOD = NOR(CMPB, READYB): the falling path is one inverter and a parallel pull-down.
 * lvt NMOS are drawn at L = 0.5 um, where they are strongest at low gate drive.

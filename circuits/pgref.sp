@@ -48,10 +48,10 @@ xr1n KRB KR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 p
 
 * KR must hold for about 250 ns (RD charged by a copy of the branch current) before READY
 * rises, because the kick overshoots by up to 3x and the loop then settles over 100 to 200 ns.
-* Below about 0.45 V at ss_cold leakage can lift KR with no branch current at all, so PON
-* resets RD through a native (xdr2) that still conducts at those levels.
+* Below about 0.45 V at ss_cold leakage can lift KR with no branch current at all, so both
+* resets of RD are natives, which still conduct with the gate drive left at those levels.
 xdc RD X VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdr1 RD KRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdr1 RD KRB VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdr2 RD PON VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrd RD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd1p RDB RD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
