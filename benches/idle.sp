@@ -56,7 +56,7 @@ while k < 2
     reset
   end
   save VOUT RFPB RFNB vhold#branch vclamp#branch
-  tran 50p 10u 0 50p uic
+  tran 50p 10u 0 500p uic
 
   let idrain = -vhold#branch
   let iclamp = -vclamp#branch

@@ -83,6 +83,5 @@ Results
 
 Every row holds at every crossing. The thin one is PCE at ss_rclow, which
 reads 30.00% against 30%, with a return loss of -22.6 dB. Slow transistors
-set the crest drop there as at ss_cold. It stays on the pending list with its
-figure, so that a later change to the bridge, the match or the layout is
-checked against it.
+set the crest drop there as at ss_cold. A later change to the bridge, the
+match or the layout must be run at this crossing again.

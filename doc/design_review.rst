@@ -183,7 +183,10 @@ Review of the first macro
        0.93 V differential peak. Drawing adds node capacitance.
      - serious
      - The bridge was re-sized at ss_cold with a fresh tt match for every size
-       (``make bridge-sweep``, doc/bridge_sizing.rst). FIXME
+       (``make bridge-sweep``, doc/bridge_sizing.rst). No size reaches 33%
+       within the 0.3 V junction row. The best, 160/24 um with a 12:1 n-well
+       switch pair, gives 31.5% on the schematic and 30.5% on the extracted
+       core with its own match, so the binding row holds with half a point.
      - pce at every corner on the extracted core
    * - RV2
      - At -7 dBm both n-well switches stay in weak inversion. Tied wells give
@@ -202,32 +205,49 @@ Review of the first macro
        edge asserts late or never.
      - serious
      - The light-load charge goes back out through the cross-coupled PMOS
-       (see RV11). Project row light_load holds 0.95 V at every corner. FIXME
+       (see RV11). Project row light_load holds 0.95 V at every corner. The
+       drawn bridge gives 0.918 V at ff_hot (extracted), so the row is open
+       with its figure. The clamp (0.56 uA at 1.0 V) and the detector are not
+       the loss.
      - light_load row on powerup
    * - RV4
      - The rising threshold's 30-sample sigma was 63 to 87 mV, so mean plus
        3 sigma reached 1.09 V, while three quarters of the idle budget went
        unused.
      - serious
-     - FIXME detector
+     - The detector was rebuilt (doc/failures.rst): VREF is formed once in the
+       reference from a VGS and two dVGS steps, and a two-stage differential
+       comparator sees the divided VOUT against it, so each offset enters once
+       through the divider. The 30-sample sigma is 29, 30 and 26 mV (tt,
+       ss_cold, ff_hot), above the 24 mV aim, and mean plus or minus 3 sigma
+       lies within 0.70 to 0.89 V at every corner, so pgood_vth is met. The
+       detector now takes about 1.2 uA more at 0.8 V (idle 1.95 uA at tt).
      - pgood_vth, 30 samples at every corner, idle_drain
    * - RV5
      - The reference settled 448 ns (tt) and 645 ns (ss_cold) after a 100 ns
        ramp, against 300 ns.
      - serious
-     - FIXME detector
+     - A native kick charges the mirror gates from a zero-state node until the
+       branch current flows. The reference settles 200, 258 and 119 ns after a
+       100 ns ramp. The ramps of 100 ns to 40 us and the held levels of 0.5 to
+       1.8 V are in ``make refstart-sweep``, which was not run for this table.
      - ref_startup at both ramps, ``make refstart-sweep``
    * - RV6
      - After a burst PGOOD followed VOUT down to 0.03 to 0.31 V.
      - serious
-     - FIXME detector
+     - The divider tap is compensated by a MIM from VOUT, and the PGOOD path
+       falls through one inverter and a parallel pull-down. Scratch runs of
+       burstend on the rebuilt detector give PGOOD's fall at 0.65 V at tt but
+       0.59 V at ss_cold and 0.21 V at ff_hot, so both rows stay open.
      - fall_level and no_low_pgood rows in burstend
    * - RV7
      - The clamp knee was 1.22 V at ff_hot, and nothing read the clamp's
        current at the light-load level.
      - minor
-     - FIXME clamp
-     - clamp bench, clamp_leak row in the clamp's own configuration
+     - A clamp-alone bench prints the knee and the current at 1.0 V. A diode
+       at L 1 into 460 kohm gives the knee at 1.45 V at tt and 0.56 uA at
+       1.0 V at ff_hot (extracted).
+     - clamp bench, light_load_current row in signoff/clamp.toml
    * - RV8
      - The idle drain was read in one latched state only.
      - minor
@@ -244,13 +264,16 @@ Review of the first macro
        0.66 V on a 1.9 mV/ns fall at tt.
      - serious
      - Hysteresis 30 to 50 mV and a falling delay of at most 20 ns at ss_cold,
-       so that PGOOD falls above 0.69 V. FIXME
+       so that PGOOD falls above 0.69 V. The hysteresis is 40 to 44 mV, but
+       the falling path is still too slow at ss_cold and ff_hot (RV6).
      - fall_level and no_low_pgood rows
    * - RV11
      - VOUT into 20 kohm tracks the PMOS threshold (1.012 V at tt, 0.921 V at
        ff_hot), and a wider PMOS for RV1 lowers it further.
      - serious
-     - The sweep sizes the bridge for both at once. FIXME
+     - The sweep sizes the bridge for both at once. A narrower NMOS (24 um)
+       raised the light-load level by 14 mV and PCE at ss_cold by 0.8 points.
+       Both targets together are out of reach of sizing, see RV1 and RV3.
      - light_load row, doc/bridge_sizing.rst
    * - RV12
      - A mean of 0.83 V plus 3 times 30 mV is exactly 0.920 V, and the sigma of
@@ -258,7 +281,9 @@ Review of the first macro
        for about half of the seeds.
      - serious
      - The detector is designed for a sigma of at most 24 mV with corner means
-       within 30 mV of 0.80 V. FIXME
+       within 30 mV of 0.80 V. The means are 0.788, 0.805 and 0.805 V, within
+       the aim, and the sigma is 26 to 30 mV, above it, so the row is met with
+       less margin against seed scatter than planned.
      - pgood_vth
    * - RV13
      - At -12 dB return loss 6.3% is reflected, so a -10 dB row lets ss_cold
@@ -275,5 +300,9 @@ Review of the first macro
        about 0.40 V more, so stress could reach 2.25 V.
      - serious
      - VOUT at +5 dBm at most 1.50 V at every corner, overshoot and the TEST
-       release included. FIXME clamp
+       release included. The clamp was re-sized (RV7), but clamp_hi shows that
+       the rectifier itself holds VOUT near 1.49 V at ss_cold with only about
+       20 uA in the clamp. On the extracted core VOUT peaks at 1.510 V at
+       ss_cold, 10 mV over this budget, and the stress row reads 1.861 V
+       against 1.95 V, held by the test gates rather than the bridge.
      - vout_max and stress rows in clamp_hi

@@ -206,6 +206,39 @@ A test gate row met only on the schematic
    Listing tload as a cell with no layout made the test gates' row fail as met
    on the schematic. The bench includes the tload netlist instead.
 
+Power-good detector, rebuilt
+----------------------------
+
+The detector was rebuilt as a beta-multiplier reference that forms VREF from
+one VGS and two dVGS steps, a divider of VOUT, and a two-stage comparator
+(native pair, then an lvt pair). The notes below come from its scratch runs.
+
+Divider tap trailing VOUT
+   The divider's poly capacitance to the substrate made the tap trail a
+   falling VOUT, and with a 5 um MIM from VOUT to the tap PGOOD did not fall
+   at all at tt and ss_cold while VOUT fell at 2.5 mV/ns. A 12 um MIM
+   compensates the tap. A larger one leads VOUT and eats the hysteresis.
+
+Slow reference divider
+   A 15 Mohm VREF divider slowed VREF at start-up, so it was cut to 3 Mohm.
+   Its current is taken within the two branches and costs no supply current.
+
+Kick overshoot passes the READY level
+   The start-up kick overshoots the branch current two to three times, and on
+   its way up it passes the 65% level at which the current comparison trips.
+   READY therefore also waits for a delay node charged by a copy of the
+   branch current (about 250 ns).
+
+READY with no branch current at low VOUT
+   Below about 0.45 V at ss_cold the replica's copies run out of drain voltage
+   and the comparison can read high with almost no current. Natives reset the
+   delay node and hold READY low while the zero-state node is up.
+
+Larger second-stage pair
+   A W 4, L 1 um second-stage pair brought the threshold sigma to 17 mV at tt
+   but slowed the falling edge from 33 to 77 ns, so it was not kept. The
+   rising threshold's sigma is 26 to 30 mV over 30 samples.
+
 Benches
 -------
 

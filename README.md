@@ -19,42 +19,62 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no layout yet), from the run `make test` (`signoff run signoff/gisbulkrect.toml`) at the landing that added this table. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
+The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
+Whole macro, from `signoff run signoff/gisbulkrect.toml` in the work tree at this landing (PCE, return loss and the junction rows also agree with `make bridge-sweep` on the extracted core). pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | State |
+|---|---|---|---|---|---|---|
+| PCE at -7 dBm into 2 kohm (%) | at least 30 | 36.3 | 30.5 | 39.3 | extracted core | met |
+| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 547 | 635 | 424 | extracted core, detector schematic | met |
+| PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.701 to 0.874 | 0.716 to 0.894 | 0.728 to 0.881 | schematic | met |
+| Idle drain at 0.8 V (uA) | at most 3 | 1.95 | | | extracted core, detector schematic | met |
+| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.43 | 1.51 | 1.32 | extracted core | met |
+| Well error on the test bus (mV) | at most 50 | 1.7 | 3.7 | 7.5 | extracted core | met |
+| VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.92 | extracted core | met |
+| Reference settling, 100 ns ramp (ns) | at most 300 | 200 | 258 | 119 | schematic | met |
+| Reference settling, 10 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | met |
+| Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 | schematic | met |
+| Model against transistor PCE (points) | at most 3 | | | | | open, model not built |
+| Return loss at -7 dBm (dB) | at most -20 | -25.5 | | | extracted core | met |
+| VOUT settled into 20 kohm, light load (V) | at least 0.95 | 1.01 | 1.08 | 0.917 | extracted core | open |
+| Bridge junction forward bias at -7 dBm (V) | at most 0.3 | 0.21 | 0.28 | 0.23 | extracted core | met |
+| Bridge junction forward bias at +5 dBm (V) | at most 0.3 | 0.08 | 0.10 | 0.06 | extracted core | met |
+| Largest device voltage at +5 dBm (V) | at most 1.95 | 1.84 | 1.86 | 1.85 | extracted core | met |
+| PGOOD delay at +5 dBm (ns) | at most 1000 | 825 | 898 | 616 | extracted core, detector schematic | met |
+| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | | | | extracted core, detector schematic | open, see below |
+| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | | | | extracted core, detector schematic | open, see below |
+| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 0.80 | 0.86 | 0.62 | schematic | open |
+| TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.009 | extracted core | met |
+| PCE at tt, stretch (%) | at least 45 | 36.3 | | | extracted core | unmet, gates nothing |
+| PCE gain over tied wells, stretch (points) | at least 3 | -0.99 | | | extracted core | unmet, gates nothing |
+
+burstend (PGOOD when a burst ends and at re-bursts) did not finish within its 30-minute limit at any corner on the extracted core, so its two rows have no figure from this run. Scratch runs of the rebuilt detector put PGOOD's fall at 0.65 V at tt but 0.59 V at ss_cold and 0.21 V at ff_hot, so both stay open. The idle figure is from `signoff sim signoff/gisbulkrect.toml idle --corner tt` after the bench's largest time step was raised to 0.5 ns outside the burst; the whole run with the old 50 ps step did not finish idle within 30 minutes.
+
+The bridge was re-sized for PCE at ss_cold and the light-load level at ff_hot together (doc/bridge_sizing.rst). No size reaches both 33% at ss_cold on the schematic and 0.95 V into 20 kohm at ff_hot within the 0.3 V junction row, so the bridge is drawn at 160 um PMOS and 24 um NMOS with a 12:1 n-well switch pair, the best PCE at ss_cold with the junction row met. Drawing added about 24 fF to the core's capacitance at the pins (185 to 209 fF), which costs about a point at ss_cold through the board, so PCE there is 30.5% extracted against 31.5% on the schematic. The board match was set again on the extracted core at tt (`make match`, RL -25.5 dB at tt) and is held at every corner.
+
+The four drawn blocks each have a configuration of their own (signoff/bridge.toml, wellsw.toml, clamp.toml, testgate.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction:
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| PCE at -7 dBm into 2 kohm (%) | at least 30 | 38.0 | 30.3 | 43.0 | met on the schematic, extracted core not built |
-| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 339 | 363 | 408 | met |
-| PGOOD rising threshold with 3 sigma of mismatch (V) | 0.68 to 0.92 | 0.57 to 1.01 | 0.61 to 0.98 | 0.57 to 1.09 | open |
-| Idle drain at 0.8 V (uA) | at most 3 | 0.77 | | | met |
-| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.41 | 1.49 | 1.30 | met |
-| Well error on the test bus (mV) | at most 50 | 1.7 | 3.7 | 3.9 | met |
-| VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.92 | met |
-| Reference settling, 100 ns ramp (ns) | at most 300 | 448 | 645 | 298 | open |
-| Reference settling, 10 us ramp (ns) | at most 300 | 0 | 0 | 0 | met |
-| Reference loop gain | at most 0.8 | 0.41 | 0.43 | 0.38 | met |
-| Model against transistor PCE (points) | at most 3 | | | | open, model not built |
-| Return loss at -7 dBm (dB) | at most -10 | -29.0 | | | met |
-| Bridge junction forward bias at -7 dBm (V) | at most 0.3 | 0.26 | 0.27 | 0.20 | met |
-| Bridge junction forward bias at +5 dBm (V) | at most 0.3 | 0.09 | 0.10 | 0.06 | met |
-| Largest device voltage at +5 dBm (V) | at most 1.95 | 1.85 | 1.89 | 1.82 | met |
-| PGOOD delay at +5 dBm (ns) | at most 1000 | 172 | 169 | 195 | met |
-| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | 0.09 | 0.31 | 0.03 | open |
-| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | 0.30 | 0.28 | 0.39 | open |
-| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 1.70 | 1.71 | 1.68 | open |
-| TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.00001 | 0.02 | 0.003 | met |
-| PCE at tt, stretch (%) | at least 45 | 38.0 | | | unmet, gates nothing |
-| PCE gain over tied wells, stretch (points) | at least 3 | -0.76 | | | unmet, gates nothing |
+| bridge | RF node above VOUT at 200 uA through one PMOS, VOUT at 0.4 V (mV), rc extraction | at most 422 (1.10 times the schematic's worst) | 303 | 385 | 187 |
+| wellsw | well against its intended terminal in the test mode's forced states (mV) | at most 30 | 0.29 | 1.88 | 7.48 |
+| clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.26 | 0.16 | 0.56 |
+| testgate | TB line against the node it reads, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.001 |
 
-PCE at ss_cold was the first corner run after the bridge was sized (`signoff sim signoff/gisbulkrect.toml pce --corner ss_cold`), and it reads 30.3% on the schematic against the 30% row, so the extracted core will need more margin than this first cut has. At -7 dBm the differential peak at the bridge is 0.85 V at tt and the crest stands 0.29 V above VOUT, which is the pfet_01v8 threshold at work. The same bridge with its wells tied reaches 38.7% at tt with its own match, so at this power the well switches do not yet pay for their capacitance.
+The planted layout fault drops the n-well taps of the switch n-wells onto VOUT in the layout script, and lvs in signoff/wellsw.toml catches it. The earlier netlist slip in the well switches no longer reaches the whole macro, which simulates their layout, and the same layout slip passes test_wells (the node-side switches still hold the wells through their channels), so the well-switch fault caught by the macro's rows is open.
+
+![Drawn core](doc/layout.png)
 
 ![Bridge nodes](doc/bridge_tt.png)
 
 ![Power-up](doc/powerup_tt.png)
 
-Both plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup on the schematic. PGOOD rises at 339 ns, once the reference's ready signal is released, long after VOUT has passed the threshold.
+The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two waveform plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup, and date from the first macro on the schematic (128/32 um bridge, first detector); they have not been redrawn for this landing.
 
-The whole `make test` took about 5 minutes on 8 cores at this landing, 25 minutes of CPU.
+Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings`. Every row holds there. PCE at ss with low passives reads 30.00%, the thinnest margin found (doc/crossings.rst).
+
+On the extracted core the whole-macro benches run three to four times slower than on the schematic (a pce run takes about 3.5 minutes, powerup 13, clamp_hi 12), because the drawn bridge and clamp are simulated finger by finger. The whole `signoff run signoff/gisbulkrect.toml` took 52 minutes on 8 cores at this landing, with burstend and idle ended at their time-outs, which is over the 30 minutes CI aims at.
 
 ## Using it
 
@@ -62,20 +82,21 @@ Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make pce` | PCE at -7 dBm into 2 kohm at tt, on the schematic (the main job) |
-| `make test` | the power and match routines' tests, `signoff run` on each configuration in signoff/, and the pending list |
+| `make pce` | PCE at -7 dBm into 2 kohm at tt, drawn blocks from their extraction (the main job) |
+| `make test` | the power and match routines' tests, the layouts (`make layout`), `signoff run` on each configuration in signoff/, and the pending list |
 
-One bench at one corner while designing is `make sim BENCH=powerup CORNER=ss_cold`. `make match` searches the board match again at tt and rewrites benches/match.inc, and `make match-tied` does the same for the tied-well reference of bulkgain.
+One bench at one corner while designing is `make sim BENCH=powerup CORNER=ss_cold`. `make match` searches the board match again at tt through signoff, so drawn blocks are matched from their extraction, rewrites benches/match.inc and reports VOUT into 20 kohm at ff_hot. It must be run again whenever the layout of bridge, wellsw or testgate changes. `make match-tied` does the same for the tied-well reference of bulkgain. Longer runs outside CI are `make bridge-sweep` (bridge sizes, each with its own match), `make crossings` and `make refstart-sweep` (the reference's start-up on ramps from 100 ns to 40 us and at held levels from 0.5 to 1.8 V).
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make test` prints.
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make test` prints.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
+| layout/ | one Magic Tcl script a drawn block (bridge, wellsw, clamp, testgate), placing the kit's device generators |
 | circuits/ | one hand-written SPICE subcircuit a block (ccouple, bridge, wellsw, testgate, tload, clamp, pgref, pgcmp), and the levels rectcore, pgood and gisbulkrect that connect them and hold the wire loads. rectcore_tied is the tied-well reference for bulkgain |
 | benches/ | plain ngspice decks, one a bench, with the board network (board.inc) and the generated match values (match.inc, match_tied.inc) |
-| model/ | power.py (PCE and return loss from a settled record), match.py (the board match search) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests, our own test inputs in tests/cases/, the planted fault in tests/faults/ |
-| doc/ | the design review table and the design failures met so far |
+| model/ | power.py (PCE and return loss from a settled record), match.py (the board match search), bridge_sweep.py (the bridge sizing sweep) |
+| signoff/ | the whole macro's configuration, one configuration a drawn block, the locked limits and the pending list |
+| tests/ | pytest tests, our own test inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | the design review table, the design failures met so far, the bridge sizing, the detector, the crossings, and the plot scripts |
