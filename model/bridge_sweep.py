@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import match  # noqa: E402
 COPIED = ["circuits", "benches", "model", "signoff", "layout"]
 FINGER = 4.0
 DIFFUSION = 0.29
@@ -84,17 +86,7 @@ def prepare(candidate, base):
 
 
 def figures(folder, bench, corner):
-    log = subprocess.run(["signoff", "sim", "signoff/gisbulkrect.toml", bench, "--corner", corner],
-                         cwd=folder, capture_output=True, text=True, timeout=1800)
-    prefix = f"{bench} {corner}:"
-    lines = [line for line in log.stdout.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise RuntimeError(f"{folder.name}: {bench} at {corner} printed no figures\n{log.stdout}{log.stderr}")
-    try:
-        return {name.strip(): float(value) for name, value in
-                (item.split("=") for item in lines[0][len(prefix):].split(","))}
-    except ValueError as error:
-        raise RuntimeError(f"{folder.name}: {bench} at {corner}: {lines[0]}") from error
+    return match.signoff_sim(bench, corner, root=folder.resolve())[0]
 
 
 def evaluate(candidate, base):
