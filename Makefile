@@ -60,12 +60,12 @@ sim:
 	signoff sim signoff/gisbulkrect.toml $(BENCH) --corner $(CORNER)
 
 # reference start-up on ramps of 100 ns to 40 us and at held levels of 0.5 to 1.8 V, every corner;
-# not part of CI, prints one line per case
+# not part of CI, prints one line per case; a case over the ref_startup limit does not stop the second run
 STARTUP_CORNERS := tt,ss_cold,ff_hot
 refstart-sweep:
-	signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
+	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
 	  --at tramp=100n,300n,1u,3u,10u,40u --out build/signoff/refstart-ramps
-	signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
+	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
 	  --at tramp=100n,10u --at vend=0.5,0.6,0.7,1.0,1.2,1.5,1.8 --out build/signoff/refstart-levels
 
 # board match, set once at tt and held at every corner
