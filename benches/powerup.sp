@@ -23,7 +23,7 @@ rtb5 TB_VOUT 0 10g
 
 .control
 save VOUT PGOOD
-tran 20p 3u 0 20p uic
+tran 20p 3u 0 50p uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt vout pgood

@@ -259,3 +259,23 @@ Failed measures void a run
    signoff voids a run whose failed measure feeds other lines. The measures
    that can fail by design (a PGOOD fall that never comes) are listed in the
    bench's may_fail.
+
+Whole-macro benches too slow on the extracted core
+   With the bridge and clamp extracted, every finger is its own transistor
+   (about 175 in the core against a handful on the schematic), and a run costs
+   three to four times more. burstend (10 us of RF at a 20 ps largest step)
+   did not finish in 30 minutes at any corner, and the whole run took 52
+   minutes against CI's 30. powerup and burstend only read envelope levels and
+   PGOOD edges, so their largest step was raised to 50 ps. At tt on the
+   extracted core powerup then took 4.9 minutes instead of 8.9 (four runs
+   sharing the machine in both cases), and read
+   VOUT 1.6 mV lower and PGOOD 0.7 ns earlier. A 100 ps step read 8.8 mV
+   lower, which is too coarse. clamp_hi keeps 20 ps, because its peak and
+   stress figures would be read low by a coarse step. The clamp's shunt is
+   drawn with fewer, wider fingers, since it is a DC device.
+
+Fewer bridge fingers
+   Halving the bridge PMOS fingers (20 of 8 um) made a tt powerup about a
+   fifth faster in a scratch run, but it was not kept. The capacitance-only extraction leaves out
+   gate resistance, which grows four times a finger, and at 915 MHz the loss
+   it adds would not show in any row.
