@@ -257,7 +257,10 @@ Review of the first macro
    * - RV9
      - In TEST the bridge draws 7.7 to 8.6 mA from each forced node.
      - minor
-     - RFPB, RFNB and VOUT metal in the bridge layout is sized for 10 mA.
+     - The RF and VOUT plates of the bridge layout are sized for 10 mA. On the
+       extracted core a forced node draws 9.5, 8.7 and 10.7 mA at tt, ss_cold
+       and ff_hot, and the NMOS drain straps inside the device carry 3.6 mA
+       each, above the kit's ten-year average limit. Open (design failures).
      - testmode on the extracted core
    * - RV10
      - At 50 mV of hysteresis and 50 ns of falling delay, PGOOD dropped at

@@ -239,6 +239,16 @@ Larger second-stage pair
    but slowed the falling edge from 33 to 77 ns, so it was not kept. The
    rising threshold's sigma is 26 to 30 mV over 30 samples.
 
+Test current in the bridge NMOS straps
+   The RF plates and the VOUT plate are wide enough for the 10 mA that a forced
+   node draws in TEST, but inside the NMOS the current is shared by only three
+   drain strips. At ff_hot (10.7 mA) each 0.32 um metal2 strap carries 3.6 mA
+   and each of its via1 cuts about 0.9 mA, against the kit's average limits at
+   90 C of 2.8 mA/um and 0.29 mA a via1 (sky130_fd_sc_hd__max.tlef). Those
+   limits are for a ten-year life, and the forcing lasts seconds at wafer
+   test, but no peak-current rule was checked. Not mended yet: the strips
+   would need metal3 over them or more NMOS fingers.
+
 Benches
 -------
 
@@ -271,8 +281,9 @@ Whole-macro benches too slow on the extracted core
    sharing the machine in both cases), and read
    VOUT 1.6 mV lower and PGOOD 0.7 ns earlier. A 100 ps step read 8.8 mV
    lower, which is too coarse. clamp_hi keeps 20 ps, because its peak and
-   stress figures would be read low by a coarse step. The clamp's shunt is
-   drawn with fewer, wider fingers, since it is a DC device.
+   stress figures would be read low by a coarse step. Redrawing the clamp's
+   shunt in 10 fingers instead of 60 made no measurable difference to a
+   clamp_hi corner (about 10 minutes either way, on a shared machine).
 
 Fewer bridge fingers
    Halving the bridge PMOS fingers (20 of 8 um) made a tt powerup about a

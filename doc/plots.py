@@ -36,7 +36,7 @@ def plot(out, title, time, traces, legend, level):
 
 def powerup(out):
     waves = load(SIM / "gisbulkrect.sim.powerup/spec/powerup/tt/waves.txt")
-    plot(out, "-7 dBm burst into 20 pF and 20 kohm, tt, schematic", waves["time"],
+    plot(out, "-7 dBm burst into 20 pF and 20 kohm, tt, extracted core", waves["time"],
          [("VOUT", waves["vout"]), ("PGOOD", waves["pgood"])], "lower right", 0.8)
 
 
@@ -46,7 +46,7 @@ def bridge(out):
     time = nodes["time"][last] - nodes["time"][last][0]
     traces = [(label, nodes[name][last]) for name, label in
               (("rfpb", "RFPB"), ("rfnb", "RFNB"), ("vout", "VOUT"))]
-    plot(out, "Bridge nodes at -7 dBm into 2 kohm, tt, schematic", time, traces, "upper right", 0)
+    plot(out, "Bridge nodes at -7 dBm into 2 kohm, tt, extracted core", time, traces, "upper right", 0)
 
 
 if __name__ == "__main__":
