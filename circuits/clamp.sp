@@ -6,7 +6,9 @@
 * the light-load current at ff_hot for the same knee at tt. Its gate area couples GATE to the
 * n-well at VOUT like the kick capacitor, so it is not made longer.
 xd GATE GATE VOUT VOUT sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ wide enough to charge the shunt gate on a fast step
-xr GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 460 kohm, 1 uA in the diode at the knee
+* 2.8 Mohm, so the branch draws about 0.2 uA at 1.0 V at ff_hot. At 460 kohm it drew 0.45 of
+* the clamp's 0.56 uA there and left nothing for a stronger shunt.
+xr GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * The gate settles through the resistor far slower than a 10 ns envelope
 * edge, so a small capacitor kicks the gate on fast steps. It is kept small because it also
@@ -15,7 +17,9 @@ xr GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 460 kohm, 1 uA in the d
 xcf GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * shunt
-* 600 um still sinks 1.7 mA at 1.71 V at ss_cold. A wider shunt only leaks more at 1.0 V and
-* gives the diode more gate charge to move on a step.
-xm VOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=99 as=101.9 pd=619.8 ps=640.38
+* L 0.3 leaks far less than L 0.15 at 1.0 V at ff_hot for the same knee, and its 96 um2 of gate
+* is about the old shunt's, so the diode and kick capacitor move it as fast. A longer gate was
+* too slow to follow the TEST release. Ten 32 um fingers keep the extracted device count low,
+* and each finger's gate is contacted at both ends.
+xm VOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=10 ad=46.4 as=55.68 pd=322.9 ps=387.48
 .ends clamp

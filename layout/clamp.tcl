@@ -7,8 +7,15 @@ load clamp -silent
 units internal
 snap internal
 
+# sizes, as in circuits/clamp.sp
+set shunt_w 32
+set shunt_l 0.3
+set shunt_nf 10
+set res_l 60
+set res_nx 50
+
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
@@ -27,100 +34,122 @@ proc place {name x y} {
     select cell $name
     set def [instance list celldef $name]
     delete
-    getcell $def child 0 0 parent ${x}um ${y}um
+    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
     select clear
 }
 
+# shunt geometry
+# The finger pitch is the gate plus one contacted strip, for gates long enough
+# to hold their own poly contact.
+set pitch [expr {$shunt_l + 0.29}]
+set shunt_x [expr {$shunt_nf * $pitch / 2}]
+set shunt_y [expr {$shunt_w / 2.0}]
+set gate_x [expr {($shunt_nf - 1) * $pitch / 2 + 0.48}]
+
+# gate net row above the shunt, diode, capacitor and resistor positions
+set row1 [expr {$shunt_y + 1.9}]
+set row2 [expr {$shunt_y + 2.5}]
+set spine [expr {-$shunt_x - 2.5}]
+set diode_x [expr {$shunt_x + 5.1}]
+set cap_x [expr {$diode_x + 10.5}]
+set cap_y 2.5
+set res_x [expr {($spine + $cap_x + 5.93) / 2}]
+set res_y [expr {$row2 + 4.0 + $res_l / 2.0}]
+set res_bottom [expr {$res_y - $res_l / 2.0}]
+set res_first [expr {$res_x - ($res_nx - 1) * 0.83 / 2}]
+
 # devices
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm w 10 l 0.15 nf 60 guard 1 \
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm w $shunt_w l $shunt_l nf $shunt_nf guard 1 \
     viagt 100 viagb 100
 place xm 0 0
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 xd w 15 l 1 nf 2 guard 1 \
     viagl 100 viagr 100
-place xd 19.5 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr w 0.35 l 25 nx 20 guard 1 viagb 100
-place xr 0 24
+place xd $diode_x 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr w 0.35 l $res_l nx $res_nx guard 1 viagb 100
+place xr $res_x $res_y
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w 10 l 10
-place xcf 30 2.5
+place xcf $cap_x $cap_y
 
-# shunt gates, contacted on alternate sides
-rect metal1 -13.825 5.16 14.305 5.39
-rect metal1 -14.305 -5.39 13.825 -5.16
-rect metal1 -0.2 5.16 0.2 5.47
-via via1 -0.13 5.18 0.13 5.44
-rect metal1 -13.2 -5.47 -12.8 -5.16
-via via1 -13.13 -5.44 -12.87 -5.18
+# shunt gates, contacted at both ends
+rect metal1 [expr {-$gate_x}] [expr {$shunt_y + 0.16}] $gate_x [expr {$shunt_y + 0.39}]
+rect metal1 [expr {-$gate_x}] [expr {-$shunt_y - 0.39}] $gate_x [expr {-$shunt_y - 0.16}]
+rect metal1 -0.2 [expr {$shunt_y + 0.16}] 0.2 [expr {$shunt_y + 0.47}]
+via via1 -0.13 [expr {$shunt_y + 0.18}] 0.13 [expr {$shunt_y + 0.44}]
+rect metal1 -0.2 [expr {-$shunt_y - 0.47}] 0.2 [expr {-$shunt_y - 0.16}]
+via via1 -0.13 [expr {-$shunt_y - 0.44}] 0.13 [expr {-$shunt_y - 0.18}]
 
 # shunt drains (odd strips) and sources (even strips) onto metal2 buses
-for {set k 0} {$k <= 60} {incr k} {
-    set x [expr {-14.4 + 0.48 * $k}]
+for {set k 0} {$k <= $shunt_nf} {incr k} {
+    set x [expr {-$shunt_x + $pitch * $k}]
     if {$k % 2} {
         via via1 [expr {$x - 0.13}] 0.9 [expr {$x + 0.13}] 2.5
     } else {
         via via1 [expr {$x - 0.13}] -2.5 [expr {$x + 0.13}] -0.9
     }
 }
-rect metal2 -14.6 0.8 14.6 4.6
-rect metal2 -14.6 -4.6 14.6 -0.8
-via via2 -14.4 3.0 14.4 4.4
-via via2 -14.4 -4.4 14.4 -3.0
+rect metal2 [expr {-$shunt_x - 0.2}] 0.8 [expr {$shunt_x + 0.2}] 4.6
+rect metal2 [expr {-$shunt_x - 0.2}] -4.6 [expr {$shunt_x + 0.2}] -0.8
+via via2 [expr {-$shunt_x}] 3.0 $shunt_x 4.4
+via via2 [expr {-$shunt_x}] -4.4 $shunt_x -3.0
 
 # shunt guard ring to the VSS bus
-rect metal1 9.8 -6.0 10.2 -5.6
-via via1 9.87 -5.93 10.13 -5.67
-rect metal2 9.8 -6.0 10.2 -4.6
+set tap [expr {$shunt_x - 0.8}]
+rect metal1 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] [expr {-$shunt_y - 0.6}]
+via via1 [expr {$tap - 0.13}] [expr {-$shunt_y - 0.93}] [expr {$tap + 0.13}] [expr {-$shunt_y - 0.67}]
+rect metal2 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] -4.6
 
 # diode: gate to drain, sources to the n-well ring
-rect metal1 18.375 7.705 20.625 7.935
-rect metal1 19.3 7.4 19.7 7.935
-via via1 19.37 7.47 19.63 7.73
-rect metal1 17.755 -7.0 18.095 7.0
-rect metal1 20.905 -7.0 21.245 7.0
-via via1 20.945 0.9 21.205 2.0
-rect metal2 20.85 0.8 21.6 4.6
-via via2 20.95 2.8 21.5 4.2
+rect metal1 [expr {$diode_x - 1.125}] 7.705 [expr {$diode_x + 1.125}] 7.935
+rect metal1 [expr {$diode_x - 0.2}] 7.4 [expr {$diode_x + 0.2}] 7.935
+via via1 [expr {$diode_x - 0.13}] 7.47 [expr {$diode_x + 0.13}] 7.73
+rect metal1 [expr {$diode_x - 1.745}] -7.0 [expr {$diode_x - 1.405}] 7.0
+rect metal1 [expr {$diode_x + 1.405}] -7.0 [expr {$diode_x + 1.745}] 7.0
+via via1 [expr {$diode_x + 1.445}] 0.9 [expr {$diode_x + 1.705}] 2.0
+rect metal2 [expr {$diode_x + 1.35}] 0.8 [expr {$diode_x + 2.1}] 4.6
+via via2 [expr {$diode_x + 1.45}] 2.8 [expr {$diode_x + 2.0}] 4.2
 
 # resistor segments in series, the first to the gate net and the last to the ring
-for {set k 0} {$k < 19} {incr k} {
-    set x1 [expr {-7.885 + 0.83 * $k - 0.125}]
-    set x2 [expr {-7.885 + 0.83 * ($k + 1) + 0.125}]
+for {set k 0} {$k < $res_nx - 1} {incr k} {
+    set x1 [expr {$res_first + 0.83 * $k - 0.125}]
+    set x2 [expr {$res_first + 0.83 * ($k + 1) + 0.125}]
     if {$k % 2} {
-        rect metal1 $x1 9.45 $x2 11.555
+        rect metal1 $x1 [expr {$res_bottom - 2.05}] $x2 [expr {$res_bottom + 0.055}]
     } else {
-        rect metal1 $x1 36.445 $x2 38.55
+        rect metal1 $x1 [expr {$res_y + $res_l / 2.0 - 0.055}] $x2 [expr {$res_y + $res_l / 2.0 + 2.05}]
     }
 }
-rect metal1 -8.045 9.45 -7.725 9.85
-via via1 -8.015 9.52 -7.755 9.78
-rect metal1 7.76 8.9 8.01 9.5
+rect metal1 [expr {$res_first - 0.16}] [expr {$res_bottom - 2.05}] [expr {$res_first + 0.16}] [expr {$res_bottom - 1.65}]
+via via1 [expr {$res_first - 0.13}] [expr {$res_bottom - 1.98}] [expr {$res_first + 0.13}] [expr {$res_bottom - 1.72}]
+set res_last [expr {$res_first + 0.83 * ($res_nx - 1)}]
+rect metal1 [expr {$res_last - 0.125}] [expr {$res_bottom - 2.6}] [expr {$res_last + 0.125}] [expr {$res_bottom - 2.0}]
 
 # resistor ring to the shunt ring
-rect metal1 8.2 5.8 8.6 8.8
+rect metal1 [expr {$shunt_x - 0.4}] [expr {$shunt_y + 0.8}] $shunt_x [expr {$res_bottom - 2.6}]
 
 # gate net on metal2, and up to the capacitor's top plate
-rect metal2 -16.8 6.9 22.3 7.5
-rect metal2 -0.2 5.1 0.2 7.5
-rect metal2 -16.8 -5.5 -12.8 -5.1
-rect metal2 -16.8 -5.5 -16.3 7.5
-rect metal2 -8.05 6.9 -7.72 9.85
-rect metal2 21.5 6.9 22.3 11.0
-rect metal2 21.5 10.0 29.5 11.8
-via via2 27.7 10.2 29.3 11.6
-rect metal3 27.5 10.0 29.5 11.8
-via via3 27.7 10.2 29.3 11.6
-rect metal4 27.5 7.0 29.5 11.8
+rect metal2 [expr {min($spine, $res_first - 0.165)}] $row1 [expr {$cap_x - 0.5}] $row2
+rect metal2 -0.2 [expr {$shunt_y + 0.1}] 0.2 $row2
+rect metal2 $spine [expr {-$shunt_y - 0.5}] 0.2 [expr {-$shunt_y - 0.1}]
+rect metal2 $spine [expr {-$shunt_y - 0.5}] [expr {$spine + 0.5}] $row2
+rect metal2 [expr {$res_first - 0.165}] $row1 [expr {$res_first + 0.165}] [expr {$res_bottom - 1.65}]
+rect metal2 [expr {$diode_x - 0.2}] 7.4 [expr {$diode_x + 0.2}] $row2
+rect metal2 [expr {$cap_x - 2.5}] $row1 [expr {$cap_x - 0.5}] [expr {$row1 + 1.8}]
+via via2 [expr {$cap_x - 2.3}] [expr {$row1 + 0.2}] [expr {$cap_x - 0.7}] [expr {$row1 + 1.6}]
+rect metal3 [expr {$cap_x - 2.5}] $row1 [expr {$cap_x - 0.5}] [expr {$row1 + 1.8}]
+via via3 [expr {$cap_x - 2.3}] [expr {$row1 + 0.2}] [expr {$cap_x - 0.7}] [expr {$row1 + 1.6}]
+rect metal4 [expr {$cap_x - 2.5}] [expr {$cap_y + 4.5}] [expr {$cap_x - 0.5}] [expr {$row1 + 1.8}]
 
 # VOUT and VSS straps on metal3
-rect metal3 -14.6 0.8 25.0 4.6
-rect metal3 -20.0 -4.6 14.6 -0.8
+rect metal3 [expr {-$shunt_x - 0.2}] 0.8 [expr {$cap_x - 5.0}] 4.6
+rect metal3 [expr {$spine - 3.5}] -4.6 [expr {$shunt_x + 0.2}] -0.8
 
 # ports
-box values -20.0um -4.6um -18.0um -0.8um
+rect metal3 [expr {$spine - 3.5}] -4.6 [expr {$spine - 1.5}] -0.8
 label VSS center metal3
 port make
-box values 23.0um 0.8um 25.0um 4.6um
+rect metal3 [expr {$cap_x - 7.0}] 0.8 [expr {$cap_x - 5.0}] 4.6
 label VOUT center metal3
 port make
 
