@@ -90,6 +90,35 @@ clamp_hi barely loads the clamp
    only about 20 uA in the clamp. The bound at ss_cold is therefore set by the
    rectifier, with about 10 mV to spare whatever the clamp does.
 
+clamp_hi at ss_cold is the rectifier's settled level
+   The 1.51 V peak at ss_cold on the extracted core is neither the power-up
+   overshoot nor the dump at the TEST release. VOUT settles at 1.497 V with a
+   25 mV peak-to-peak ripple at twice the RF frequency, and the release adds
+   about 1 mV. Without the clamp the extracted core settles at 1.500 V (1.512 V
+   peak), and 15 uA in the clamp lowers it by only 2.6 mV, so the rectifier
+   looks like about 175 ohm there. The 1.491 V of the entry above does not
+   hold on the extracted core. A peak of 1.495 V takes about 100 uA at 1.483 V
+   at ss_cold, but the knee moves about 105 mV from tt to ss_cold in every
+   sizing tried, mostly with temperature (82 mV from 27 to 0 C at tt). The
+   knee would have to sit near 1.38 V at tt, where the clamp draws 1.1 to
+   1.2 uA at 1.0 V at ff_hot. Not fixed.
+
+Resistor branch leak at ff_hot
+   At 460 kohm the diode and resistor branch drew 0.45 of the clamp's 0.56 uA
+   at 1.0 V at ff_hot. At 2.8 Mohm the branch draws about a quarter of that,
+   and a 320/0.3 um shunt then sinks 26 uA at 1.48 V at ss_cold (9.4 uA before)
+   with 0.53 uA at 1.0 V at ff_hot and the knee at 1.43 V at tt. A shunt at
+   L 0.15 leaks more at ff_hot for the same knee (0.64 uA with 2.8 Mohm).
+
+Long shunt gate too slow for the TEST release
+   A 300/1 um shunt with 2.8 Mohm has three times the old gate area and a
+   fifth of its diode current, so its gate was still rising 1 us after the
+   TEST release. clamp_hi with the extracted core peaked at 1.510 V at ss_cold
+   right after the release, with the clamp at 29 uA and climbing at the end of the run. The
+   shunt is now L 0.3 with 96 um2 of gate. It still lags by a few hundred
+   nanoseconds, so the peak (1.509 V) comes at the release and the peak has
+   fallen to 1.505 V by the end of the run.
+
 Weak load gate
    The first load gate (12 um NMOS, 4 um PMOS) was 850 ohm at VOUT 1.17 V,
    where neither device has much drive. It is now 24 um and 48 um.
