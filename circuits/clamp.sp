@@ -6,7 +6,7 @@
 * the light-load current at ff_hot for the same knee at tt. Its gate area couples GATE to the
 * n-well at VOUT like the kick capacitor, so it is not made longer.
 xd GATE GATE VOUT VOUT sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ wide enough to charge the shunt gate on a fast step
-* 2.8 Mohm, so the branch draws about 0.2 uA at 1.0 V at ff_hot. At 460 kohm it drew 0.45 of
+* 2.8 Mohm, so the branch draws about 0.1 uA at 1.0 V at ff_hot. At 460 kohm it drew 0.45 of
 * the clamp's 0.56 uA there and left nothing for a stronger shunt.
 xr GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
