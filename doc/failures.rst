@@ -259,3 +259,19 @@ Failed measures void a run
    signoff voids a run whose failed measure feeds other lines. The measures
    that can fail by design (a PGOOD fall that never comes) are listed in the
    bench's may_fail.
+
+Power-good detector, second pass
+--------------------------------
+
+PGOOD above VOUT/2 on a dead VOUT
+   Once VOUT had decayed below about 0.25 V in a long gap, PGOOD rose to
+   0.8 of VOUT at ff_hot, and burstend read the next burst's start as a fall
+   at 0.01 to 0.26 V. With every gate near VOUT, the NOR's lvt PMOS at
+   L = 0.35 um leaked more at VSG = 0 than its NMOS conducted at VGS = VOUT.
+   A native of 1 x 4 um with its gate on VSS, tried alone, left PGOOD at 0.88
+   of VOUT at ff_hot, which is why it looked too weak. The NOR's PMOS are now
+   drawn at L = 1 um, and with the same native PGOOD stays below 0.08 of
+   VOUT down to 10 mV at every corner (DC sweep of the NOR with its inputs at
+   VOUT). A native with its gate on PGOODB instead held PGOOD low at every
+   level, but at VGS = VOUT it also beat the NOR when PGOOD had to rise, and
+   PGOOD never rose at tt and ss_cold.
