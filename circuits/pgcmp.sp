@@ -13,17 +13,17 @@ xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * ST1 reads the tail current for refmin (drop on RT1)
 xn1a D1A TAP CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1b D1B VREF CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=642 $ 600 kohm
-xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=642
+xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kohm
+xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=214
 xc1 CS1 VG CT1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native cascode holds the tail's drain near VG
-xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53.5 $ 50 kohm
+xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 units, so stage 1 settles in 4 ns at ss_cold
+xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm
 
 * stage 2: lvt pair on stage 1's outputs, PMOS diode loads, mirrored push-pull output
 * CMP is high while TAP is above VREF
 xn2a D2A D1B CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2b D2B D1A CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 units, CMP slews the output branch's current
 xp2a D2A D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b D2B D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,7 +35,7 @@ xlk CMP VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * PGOOD = NOR(CMPB, READYB): the falling path is one inverter and a parallel pull-down.
 * lvt NMOS are drawn at L = 0.5 um, where they are strongest at low gate drive.
 xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so CMPB rises early on a falling CMP
 xr1p READYB READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1n READYB READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1p NO CMPB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

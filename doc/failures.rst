@@ -275,3 +275,39 @@ PGOOD above VOUT/2 on a dead VOUT
    VOUT). A native with its gate on PGOODB instead held PGOOD low at every
    level, but at VGS = VOUT it also beat the NOR when PGOOD had to rise, and
    PGOOD never rose at tt and ss_cold.
+
+Slow falling edge at ss_cold
+   With VOUT falling at about 2.5 mV/ns, the tap crossed VREF at 0.78 V at
+   ss_cold but PGOOD fell only 83 ns later, at 0.63 V (scratch run of the
+   pgood level fed by a gated current into 20 pF and 20 kohm). Stage 1 took
+   18 ns behind its 600 kohm loads, CMP took 39 ns to slew, and VG sagged by
+   25 mV during the fall, which halved every tail current at ss_cold. Stage 1
+   now has five tail units and 200 kohm loads (4 ns), stage 2 has three tail
+   units, and CMPB's NMOS is weakened so that CMPB rises early. The same run
+   now falls at 0.68 V. Each further tail unit on VG slows the reference's
+   start-up by about 8 ns at ss_cold, so six stage 1 units (301 ns) missed
+   ref_startup.
+
+Comparator tails behind a resistor
+   A 1 or 2 Mohm resistor between VG and the comparator's tail gates was
+   tried against the sag of VG on a falling VOUT. The fall came 2 to 20 mV
+   higher at ss_cold, but the reference then took 0.8 to 1.2 us to settle,
+   so it was not kept.
+
+Longer self-cascode PMOS for headroom
+   Most of refmin's loss below 1.8 V is the output conductance of the core's
+   PMOS copies, whose drain voltage moves by a volt. With the upper device of
+   every self-cascode at W 100, L 1 um (and W 8 um VG units), the branch
+   current, VREF and the comparator bias all held within 5% to 0.60 V at every
+   corner, but the larger gates on X and VG slowed the reference's start-up
+   to 540 ns (tt) and 1000 ns (ss_cold). Upper devices of W 25 to 50 um at
+   L 1 um still took 430 to 600 ns in scratch runs, so none was kept. At
+   ss_cold a second limit is the stack of branch 2: the PMOS diode needs
+   about 0.42 V, and X must stay above Y, which the native cascode holds
+   at 0.26 V. A 2 x 4 um native brings Y down to 0.19 V.
+
+Comparator tail without its cascode
+   Dropping the native cascode and drawing the tail at L = 4 um made the
+   comparator bias leave its band at 1.1 V instead of 0.8 V. A narrower
+   native cascode (1 x 4 um) lowers CT1 to 0.16 V and moves the band's edge
+   from 0.80 to 0.74 V at tt, but the rest follows the core's own drift.
