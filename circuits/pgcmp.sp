@@ -5,7 +5,7 @@
 * is low, which raises the rising threshold. xct compensates the tap's capacitance to VSS.
 xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2300 $ 2.3 Mohm
 xrb TAP NH VSS sky130_fd_pr__res_high_po w=0.35 l=2350 $ 2.35 Mohm
-xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ 0.35 Mohm, sets the hysteresis
+xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.30 Mohm, sets the hysteresis
 xmh NH PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -13,8 +13,8 @@ xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * ST1 reads the tail current for refmin (drop on RT1)
 xn1a D1A TAP CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1b D1B VREF CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kohm
-xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=214
+xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=321 $ 300 kohm
+xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=321
 xc1 CS1 VG CT1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native cascode holds the tail's drain near VG
 xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 units, so stage 1 settles in 4 ns at ss_cold
 xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm
@@ -34,7 +34,7 @@ xlk CMP VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 
 * PGOOD = NOR(CMPB, READYB): the falling path is one inverter and a parallel pull-down.
 * lvt NMOS are drawn at L = 0.5 um, where they are strongest at low gate drive.
-xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so CMPB rises early on a falling CMP
 xr1p READYB READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1n READYB READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

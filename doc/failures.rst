@@ -311,3 +311,10 @@ Comparator tail without its cascode
    comparator bias leave its band at 1.1 V instead of 0.8 V. A narrower
    native cascode (1 x 4 um) lowers CT1 to 0.16 V and moves the band's edge
    from 0.80 to 0.74 V at tt, but the rest follows the core's own drift.
+
+Threshold sigma up with 200 kohm stage 1 loads
+   Five tail units with 200 kohm loads gave stage 1 about 0.8 of its former
+   gain, and the rising threshold's 30-sample sigma went from 29 to 33 mV at
+   tt, because stage 2's offset is divided by that gain. Loads of 300 kohm
+   bring the gain to about 1.25 times the former and the sigma to 26 mV, and
+   the falling edge came out 10 mV higher at ss_cold as well.
