@@ -2,11 +2,11 @@ Power-good detector
 ===================
 
 The detector raises PGOOD once VOUT has passed about 0.80 V and drops it again
-about 40 mV lower. It is two leaf cells joined at the level pgood: pgref builds
+about 35 mV lower. It is two leaf cells joined at the level pgood: pgref builds
 a reference voltage VREF and a bias line VG from a beta multiplier, and pgcmp
 compares a divided VOUT against VREF and drives PGOOD. Everything runs from
-VOUT, and the whole detector draws 1.89 uA with VOUT held at 0.8 V (tt, DC
-operating point of the pgood level).
+VOUT, and the whole detector draws 2.56 uA with VOUT held at 0.8 V and PGOOD
+high (tt, scratch DC sweep of the pgood level down from 1.8 V).
 
 Reference
 ---------
@@ -64,36 +64,83 @@ Comparator
 ----------
 
 The divider is res_high_po, 2.3 Mohm from VOUT to the tap TAP and 2.35 Mohm
-plus 0.35 Mohm below it, about 0.16 uA at 0.8 V. While PGOOD is low the bottom
-0.35 Mohm is shorted, which raises the rising threshold to
+plus 0.30 Mohm below it, about 0.16 uA at 0.8 V. While PGOOD is low the bottom
+0.30 Mohm is shorted, which raises the rising threshold to
 VREF (2.3 + 2.35)/2.35, about 0.79 V. The divider's poly capacitance to the
 substrate makes TAP trail a falling VOUT. With a 5 x 5 um MIM from VOUT to TAP,
 PGOOD did not fall at all at tt and ss_cold while VOUT fell at 2.5 mV/ns from
-1.0 to 0.3 V (nominal scratch runs). A 12 x 12 um MIM compensates it. A
-larger MIM leads VOUT instead of trailing it, which speeds the falling edge but eats the
-hysteresis on the slow triangle, and 12 um with the 0.35 Mohm segment gives 40
-to 43 mV.
+1.0 to 0.3 V (nominal scratch runs). A 12 x 12 um MIM compensates it, and on a
+fast fall it makes TAP lead, so TAP crosses VREF at about 0.78 V, above the
+slow falling threshold. A larger MIM leads further but eats the hysteresis on
+the slow triangle. With the 0.30 Mohm segment the hysteresis is 32 to 35 mV.
 
 Stage 1 is a native pair (W = 10, L = 2 um) at the level of VREF, with
-600 kohm loads and a tail of two VG copies under a native cascode. Its tail
-runs through a 50 kohm res_high_po, and the drop there (ST1) is the comparator
+300 kohm loads and a tail of five VG copies under a native cascode. Its tail
+runs through a 20 kohm res_high_po, and the drop there (ST1) is the comparator
 bias that refmin reads. Stage 2 is an lvt pair on stage 1's outputs with PMOS
-diode loads, mirrored to a push-pull output CMP. CMP is high while TAP is above
-VREF. A native with its gate on its source leaks a few nA from CMP, so a
-comparator starved at low VOUT reads low. PGOOD = NOR(CMPB, READYB), and PON
-also pulls PGOOD low.
+diode loads, a tail of three VG copies, and a push-pull output CMP mirrored
+at 2:1. CMP is high while TAP is above VREF. A native with its gate on its
+source leaks a few nA from CMP, so a comparator starved at low VOUT reads low.
+
+PGOOD = NOR(CMPB, READYB), and PON also pulls PGOOD low. The inverter that
+makes CMPB has a weak NMOS (W = 0.42, L = 1 um), so CMPB rises while CMP is
+still above mid-supply on a falling edge. The NOR's PMOS are drawn at
+L = 1 um, and a native of 1 x 4 um with its gate on VSS hangs on PGOOD. Once
+VOUT has decayed below about 0.1 V every gate in the NOR sits near VSS, and at
+ff_hot the lvt PMOS at L = 0.35 um leaked more than the NMOS conducted, so
+PGOOD drifted up to 0.8 of VOUT. The native conducts at VGS = 0 and now
+outweighs the longer PMOS at every corner. While PGOOD is high it costs 1 nA
+at tt and 9 nA at ff_hot.
+
+The falling delay is set by the tail currents, because VG sags during a fast
+fall. The drain junctions of the wide PMOS copies sit in the n-well at VOUT,
+so a falling VOUT pulls charge out of VG and N2. At ss_cold VG drops by 19 to
+25 mV while VOUT falls at 2.5 mV/ns, which takes a half to a third off every
+tail current, and VREF drops by about 27 mV. The table below follows one falling edge at ss_cold
+through the comparator (scratch run of the pgood level, VOUT from a 50 uA
+source gated off into 20 pF and 20 kohm, nominal devices). Times are from the
+crossing of the stage before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Crossing
+     - Two tail units, 600 kohm loads (ns)
+     - Present sizes (ns)
+   * - Stage 1 outputs
+     - 18
+     - 6
+   * - Stage 2 outputs
+     - 3
+     - 2
+   * - CMP at VOUT/2
+     - 39
+     - 21
+   * - CMPB at VOUT/2
+     - 13
+     - 8
+   * - PGOOD at VOUT/2
+     - 10
+     - 5
+   * - VOUT at PGOOD's fall (V)
+     - 0.634
+     - 0.705
+
+Every tail unit on VG also slows the reference's start-up by about 8 ns at
+ss_cold, which is why stage 1 has five units and not six.
 
 Mismatch budget
 ---------------
 
-The budget below comes from scratch runs of the pgood level on a slow rising
-ramp of VOUT (0.6 to 1.0 V over 10 us) at tt, 30 fixed seeds. For each group
-only that group's devices keep their mismatch, and copies of the kit's models
-with the mismatch terms removed stand in for all others. The groups' root sum
-of squares comes close to the total, so the devices outside them (tails,
-start-up, READY and logic) add little. Each device's offset enters the
-comparison once, through the divider ratio of about 2. A 120-seed run of all
-devices at tt gives 26.8 mV.
+The groups below come from scratch runs of the pgood level on a slow rising
+ramp of VOUT (0.6 to 1.0 V over 10 us) at tt, 30 fixed seeds, made before
+stage 1 got its present tail and loads (two tail units and 600 kohm loads then).
+For each group only that group's devices keep their mismatch, and copies of
+the kit's models with the mismatch terms removed stand in for all others. The
+groups' root sum of squares comes close to the total, so the devices outside
+them (tails, start-up, READY and logic) add little. Each device's offset
+enters the comparison once, through the divider ratio of about 2.
 
 .. list-table::
    :header-rows: 1
@@ -124,22 +171,25 @@ devices at tt gives 26.8 mV.
    * - Root sum of squares of the groups
      - 27.5
 
-Stage 2 sets the sigma. Its pair (W = 1, L = 0.5 um) sees only stage 1's gain,
-which is about 3 by hand (the native pair's gm at half of a 240 nA tail times
-600 kohm). A trial with a W = 4, L = 1 um pair and larger stage 2 mirrors
-brought the total from 22 to 17 mV on the same 30 seeds, but the larger gates
-slowed the falling edge from 33 to 77 ns at tt, so it was not kept. The PMOS mirrors of the core and of the second step
-come next, at about 10 mV each.
+Stage 2 sets the sigma, because its pair (W = 1, L = 0.5 um) sees only stage
+1's gain. With 300 kohm loads and five tail units that gain is about 1.25 times
+what it was with 600 kohm and two units, and the 30-sample sigma fell from
+29 to 26 mV at tt (pgood_th). Cutting the loads to 200 kohm instead raised it
+to 33 mV. A trial with a W = 4, L = 1 um stage 2 pair brought the total to
+17 mV but slowed the falling edge from 33 to 77 ns at tt, so it was not kept.
+The PMOS mirrors of the core and of the second step come next, at about
+10 mV each.
 
 Results
 -------
 
-The figures come from ``signoff sim`` on the schematic, with 30 mismatch
-samples for pgood_th. The falling delay comes from a nominal scratch run of the
-pgood level with VOUT falling at 2.5 mV/ns from 1.0 V. It is the time from VOUT
-crossing the falling threshold of the slow triangle to PGOOD crossing VOUT/2. These runs had two small changes that circuits/pgcmp.sp does not
-carry: the CMP leak at L = 4 um instead of 2 um, and the PGOOD leak tried above.
-The whole-macro figures in the README come from the netlist as committed.
+All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
+tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with
+``--schematic`` for the whole-macro benches and 30 mismatch samples for
+pgood_th. The idle figure was taken one commit earlier, before stage 1's
+loads went from 200 to 300 kohm, the CMPB inverter's PMOS from W 4 to 2 um
+and the hysteresis segment from 0.35 to 0.30 Mohm. A scratch DC sweep of the
+pgood level gives 2.67 uA at 0.8 V before those changes and 2.56 uA after.
 
 .. list-table::
    :header-rows: 1
@@ -149,41 +199,36 @@ The whole-macro figures in the README come from the netlist as committed.
      - tt
      - ss_cold
      - ff_hot
-     - Limit, run
+     - Limit, bench
    * - Rising threshold, mean (V)
-     - 0.788
+     - 0.787
      - 0.805
      - 0.803
      - pgood_th, 30 samples
    * - Rising threshold, sigma (mV)
-     - 28.9
-     - 29.8
-     - 25.5
+     - 25.8
+     - 26.7
+     - 22.4
      - design aim 24, pgood_th
    * - Rising threshold, 3 sigma band (V)
-     - 0.701 to 0.874
-     - 0.716 to 0.894
-     - 0.727 to 0.880
+     - 0.709 to 0.864
+     - 0.725 to 0.885
+     - 0.736 to 0.870
      - 0.68 to 0.92, pgood_th
    * - Hysteresis, sample mean (mV)
-     - 40.1
-     - 43.9
-     - 41.0
+     - 32.4
+     - 35.1
+     - 32.9
      - 30 to 50, pgood_th
-   * - Falling delay at 2.5 mV/ns (ns)
-     - 34
-     - 83
-     - 14
-     - 20 at ss_cold, nominal scratch run
    * - Reference settled, 100 ns ramp (ns)
-     - 200
-     - 258
-     - 119
+     - 224
+     - 293
+     - 136
      - 300, refstart
    * - READY after the 100 ns ramp (ns)
-     - 338
-     - 378
-     - 334
+     - 353
+     - 406
+     - 341
      - refstart
    * - Loop gain
      - 0.41
@@ -191,41 +236,44 @@ The whole-macro figures in the README come from the netlist as committed.
      - 0.35
      - 0.8, refloop
    * - Lowest VOUT within 5% (V)
-     - 0.795
-     - 0.855
+     - 0.805
+     - 0.865
      - 0.62
      - 0.6, refmin
-   * - PGOOD after power-up (ns)
-     - 559
-     - 645
-     - 433
-     - 1000, powerup
-   * - PGOOD at +5 dBm (ns)
-     - 868
-     - 935
-     - 697
-     - 1000, clamp_hi
    * - VOUT when PGOOD falls (V)
-     - 0.650
-     - 0.585
-     - 0.180
+     - 0.684
+     - 0.652
+     - 0.711
      - at least 0.6, burstend
    * - Lowest VOUT with PGOOD high (V)
-     - 0.650
-     - 0.585
-     - 0.690
+     - 0.684
+     - 0.652
+     - 0.711
      - at least 0.68, burstend
+   * - PGOOD after power-up (ns)
+     - 527
+     - 570
+     - 437
+     - 1000, powerup
+   * - PGOOD at +5 dBm (ns)
+     - 856
+     - 927
+     - 666
+     - 1000, clamp_hi
    * - Macro drain at 0.8 V (uA)
-     - 1.99
-     - 1.87
-     - 5.31
+     - 2.73
+     - not run
+     - not run
      - 3 at tt, idle
 
 Start-up cases
 --------------
 
-``make refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to
-0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
+The sweep below was run with the netlist of commit e08df29, before the
+comparator got its present tails, and has not been repeated since. Each
+added tail unit on VG slows the reference by about 8 ns at ss_cold, so the
+100 ns ramp to 0.8 V now settles in 224, 293 and 136 ns (Results). ``make
+refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to 0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
 every corner. Settled is judged against a DC sweep down from 1.85 V to the
 same level, so at 0.5 and 0.6 V the reference is judged against its own
 (starved) operating point there. Times are from the end of the ramp, and a
@@ -415,39 +463,37 @@ takes longer, up to 566 ns at 1.8 V (ss_cold), and at 0.5 V it takes 712 ns
 Open points
 -----------
 
-Three rows are still missed, and the threshold sigma is above its design aim.
-fall_level misses at ss_cold and ff_hot, no_low_pgood at tt and ss_cold, and
-detector_headroom at every corner.
-
-The falling edge is too slow at ss_cold. The drain junctions of the wide PMOS
-copies sit in the n-well at VOUT, so a VOUT falling at 2.5 mV/ns pulls charge
-out of the ground-referenced nodes VG and N2. The branch current then sags by
-about 15% and VREF by about 25 mV during the fall, and the comparator's tails
-follow VG down (nominal scratch run at ss_cold). Together with the slow
-stage 1 (600 kohm loads with their own poly capacitance) this gives the 83 ns delay at ss_cold, so fall_level and
-no_low_pgood miss there. A fix needs the copies' drains held against VOUT (a
-cascode with a VOUT-referenced gate) or narrower copies, and a faster stage 1.
-
-At ff_hot, fall_level reads 0.180 V although every real falling edge comes at
-0.690 to 0.715 V. In the 2 us gap VOUT decays to about 13 mV, PGOOD leaks up
-to within a few mV of it through the NOR's PMOS, and when the next burst starts
-PGOOD crosses VOUT/2 from above at 0.024 and 0.179 V. PGOOD needs a pull-down
-that wins against the PMOS leakage with almost no supply. A native of L = 4 um
-with its gate on its source was tried and is too weak, so it is not in
-circuits/pgcmp.sp.
+Two rows are still missed on the schematic. detector_headroom misses at every
+corner, and no_low_pgood misses at ss_cold, where PGOOD falls at 0.652 V. The
+threshold sigma is above its design aim at tt and ss_cold, and ref_startup
+has only 7 ns of margin at ss_cold.
 
 The branch current and the comparator bias leave their 5% band near 0.8 V
 (refmin). Most of the band is used between 1.8 and 0.8 V already, because the
-self-cascode copies gain only about 3 in weak inversion and their drain voltage
-moves by a volt. At ss_cold the PMOS gate drive (0.42 V) and the NMOS diode
-(0.45 V) also leave too little drain voltage for the copies at 0.6 V.
+core's PMOS copies drive VG and N2, so their drain voltage moves by a volt,
+while the diode's stays at one VSG. The comparator's tails follow VG, so the
+comparator bias leaves its band with the core. Making the upper device of
+every self-cascode longer and wider (W 100, L 1 um) fixes refmin at every
+corner (0.545, 0.595 and 0.525 V, with W 8 um VG units and a 2 x 4 um native
+for xnc2), but the gate area on X and VG slows the reference's start-up to
+540 ns at tt and 1000 ns at ss_cold. A start-up kick that lets go on the
+current comparison, instead of on VG, might recover that time. At ss_cold
+the stack of branch 2 is the second limit, since the PMOS diode needs about
+0.42 V and X must stay above Y.
 
-The 30-sample sigma of the rising threshold is 26 to 30 mV against an aim of
-24 mV. A 120-seed scratch run at tt gives 26.8 mV, so this is not sampling
-scatter. Stage 2 is the group to enlarge once the falling edge has margin.
+At ss_cold PGOOD falls about 40 ns after TAP crosses VREF on the first
+burst of the scratch run (0.705 V), and the later, lower bursts of burstend
+fall at 0.652 V. CMP's slew is the longest step. VG sags by about 20 mV during
+a fast fall, so every tail runs at a half to two thirds of its current just
+then. Narrower PMOS copies, or a layout that keeps the copies' drain
+junctions small, would reduce the sag. A faster output stage would need
+current that the idle row no longer leaves (2.73 of 3 uA at tt).
 
-The kick overshoots more the higher VOUT ends, because PON rises with VOUT. On
-100 ns ramps to held levels of 1.0 to 1.8 V the reference settles in 250 to
-570 ns, and at 0.5 V (tt and ss_cold) READY rises while the current is still
+Stage 2 still sets the threshold sigma (25.8 and 26.7 mV against 24 mV at tt
+and ss_cold). A larger stage 2 pair lowers it but slows the falling edge.
+
+The kick overshoots more the higher VOUT ends, because PON rises with VOUT. In
+the sweep above, on 100 ns ramps to held levels of 1.0 to 1.8 V the reference
+settles in 250 to 570 ns, and at 0.5 V (tt and ss_cold) READY rises while the current is still
 moving, since the replica's copies have little drain voltage there. A kick
 that lets go on the current comparison rather than on VG would fix both.
