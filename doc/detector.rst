@@ -186,10 +186,7 @@ Results
 All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
 tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with
 ``--schematic`` for the whole-macro benches and 30 mismatch samples for
-pgood_th. The idle figure was taken one commit earlier, before stage 1's
-loads went from 200 to 300 kohm, the CMPB inverter's PMOS from W 4 to 2 um
-and the hysteresis segment from 0.35 to 0.30 Mohm. A scratch DC sweep of the
-pgood level gives 2.67 uA at 0.8 V before those changes and 2.56 uA after.
+pgood_th. The idle bench was run at tt only, as its row asks.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +258,7 @@ pgood level gives 2.67 uA at 0.8 V before those changes and 2.56 uA after.
      - 666
      - 1000, clamp_hi
    * - Macro drain at 0.8 V (uA)
-     - 2.73
+     - 2.62
      - not run
      - not run
      - 3 at tt, idle
