@@ -484,7 +484,7 @@ fall at 0.652 V. CMP's slew is the longest step. VG sags by about 20 mV during
 a fast fall, so every tail runs at a half to two thirds of its current just
 then. Narrower PMOS copies, or a layout that keeps the copies' drain
 junctions small, would reduce the sag. A faster output stage would need
-current that the idle row no longer leaves (2.73 of 3 uA at tt).
+current that the idle row no longer leaves (2.62 of 3 uA at tt).
 
 Stage 2 still sets the threshold sigma (25.8 and 26.7 mV against 24 mV at tt
 and ss_cold). A larger stage 2 pair lowers it but slows the falling edge.
