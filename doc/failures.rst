@@ -307,15 +307,75 @@ Whole-macro benches too slow on the extracted core
    minutes against CI's 30. powerup and burstend only read envelope levels and
    PGOOD edges, so their largest step was raised to 50 ps. At tt on the
    extracted core powerup then took 4.9 minutes instead of 8.9 (four runs
-   sharing the machine in both cases), and read
-   VOUT 1.6 mV lower and PGOOD 0.7 ns earlier. A 100 ps step read 8.8 mV
-   lower, which is too coarse. clamp_hi keeps 20 ps, because its peak and
+   sharing the machine in both cases), and read VOUT 1.6 mV lower and PGOOD
+   0.7 ns earlier. A 100 ps step read 8.8 mV lower, which is too coarse.
+   burstend's first burst was cut from 2.5 to 1.5 us, since VOUT settles
+   within 1 us, and a tt run then took 13 minutes. clamp_hi keeps 20 ps, because its peak and
    stress figures would be read low by a coarse step. Redrawing the clamp's
    shunt in 10 fingers instead of 60 made no measurable difference to a
    clamp_hi corner (about 10 minutes either way, on a shared machine).
 
 Fewer bridge fingers
    Halving the bridge PMOS fingers (20 of 8 um) made a tt powerup about a
-   fifth faster in a scratch run, but it was not kept. The capacitance-only extraction leaves out
-   gate resistance, which grows four times a finger, and at 915 MHz the loss
-   it adds would not show in any row.
+   fifth faster in a scratch run, but it was not kept. The capacitance-only
+   extraction leaves out gate resistance, which grows four times a finger,
+   and at 915 MHz the loss it adds would not show in any row.
+
+Power-good detector, second pass
+--------------------------------
+
+PGOOD above VOUT/2 on a dead VOUT
+   Once VOUT had decayed below about 0.25 V in a long gap, PGOOD rose to
+   0.8 of VOUT at ff_hot, and burstend read the next burst's start as a fall
+   at 0.01 to 0.26 V. With every gate near VOUT, the NOR's lvt PMOS at
+   L = 0.35 um leaked more at VSG = 0 than its NMOS conducted at VGS = VOUT.
+   A native of 1 x 4 um with its gate on VSS, tried alone, left PGOOD at 0.88
+   of VOUT at ff_hot, which is why it looked too weak. The NOR's PMOS are now
+   drawn at L = 1 um, and with the same native PGOOD stays below 0.08 of
+   VOUT down to 10 mV at every corner (DC sweep of the NOR with its inputs at
+   VOUT). A native with its gate on PGOODB instead held PGOOD low at every
+   level, but at VGS = VOUT it also beat the NOR when PGOOD had to rise, and
+   PGOOD never rose at tt and ss_cold.
+
+Slow falling edge at ss_cold
+   With VOUT falling at about 2.5 mV/ns, the tap crossed VREF at 0.78 V at
+   ss_cold but PGOOD fell only 83 ns later, at 0.63 V (scratch run of the
+   pgood level fed by a gated current into 20 pF and 20 kohm). Stage 1 took
+   18 ns behind its 600 kohm loads, CMP took 39 ns to slew, and VG sagged by
+   25 mV during the fall, which halved every tail current at ss_cold. Stage 1
+   now has five tail units and 200 kohm loads (4 ns), stage 2 has three tail
+   units, and CMPB's NMOS is weakened so that CMPB rises early. The same run
+   now falls at 0.68 V. Each further tail unit on VG slows the reference's
+   start-up by about 8 ns at ss_cold, so six stage 1 units (301 ns) missed
+   ref_startup.
+
+Comparator tails behind a resistor
+   A 1 or 2 Mohm resistor between VG and the comparator's tail gates was
+   tried against the sag of VG on a falling VOUT. The fall came 2 to 20 mV
+   higher at ss_cold, but the reference then took 0.8 to 1.2 us to settle,
+   so it was not kept.
+
+Longer self-cascode PMOS for headroom
+   Most of refmin's loss below 1.8 V is the output conductance of the core's
+   PMOS copies, whose drain voltage moves by a volt. With the upper device of
+   every self-cascode at W 100, L 1 um (and W 8 um VG units), the branch
+   current, VREF and the comparator bias all held within 5% to 0.60 V at every
+   corner, but the larger gates on X and VG slowed the reference's start-up
+   to 540 ns (tt) and 1000 ns (ss_cold). Upper devices of W 25 to 50 um at
+   L 1 um still took 430 to 600 ns in scratch runs, so none was kept. At
+   ss_cold a second limit is the stack of branch 2: the PMOS diode needs
+   about 0.42 V, and X must stay above Y, which the native cascode holds
+   at 0.26 V. A 2 x 4 um native brings Y down to 0.19 V.
+
+Comparator tail without its cascode
+   Dropping the native cascode and drawing the tail at L = 4 um made the
+   comparator bias leave its band at 1.1 V instead of 0.8 V. A narrower
+   native cascode (1 x 4 um) lowers CT1 to 0.16 V and moves the band's edge
+   from 0.80 to 0.74 V at tt, but the rest follows the core's own drift.
+
+Threshold sigma up with 200 kohm stage 1 loads
+   Five tail units with 200 kohm loads gave stage 1 about 0.8 of its former
+   gain, and the rising threshold's 30-sample sigma went from 29 to 33 mV at
+   tt, because stage 2's offset is divided by that gain. Loads of 300 kohm
+   bring the gain to about 1.25 times the former and the sigma to 26 mV, and
+   the falling edge came out 10 mV higher at ss_cold as well.
