@@ -207,7 +207,7 @@ Review of the first macro
      - The light-load charge goes back out through the cross-coupled PMOS
        (see RV11). Project row light_load holds 0.95 V at every corner. The
        drawn bridge gives 0.918 V at ff_hot (extracted), so the row is open
-       with its figure. The clamp (0.56 uA at 1.0 V) and the detector are not
+       with its figure. The clamp (0.53 uA at 1.0 V) and the detector are not
        the loss.
      - light_load row on powerup
    * - RV4
@@ -218,17 +218,19 @@ Review of the first macro
      - The detector was rebuilt (doc/failures.rst): VREF is formed once in the
        reference from a VGS and two dVGS steps, and a two-stage differential
        comparator sees the divided VOUT against it, so each offset enters once
-       through the divider. The 30-sample sigma is 29, 30 and 26 mV (tt,
-       ss_cold, ff_hot), above the 24 mV aim, and mean plus or minus 3 sigma
-       lies within 0.70 to 0.89 V at every corner, so pgood_vth is met. The
-       detector now takes about 1.2 uA more at 0.8 V (idle 1.95 uA at tt).
+       through the divider. After the second pass (faster falling edge) the
+       30-sample sigma is 25.8, 26.7 and 22.4 mV (tt, ss_cold, ff_hot), above
+       the 24 mV aim at two corners, and mean plus or minus 3 sigma lies
+       within 0.709 to 0.885 V at every corner, so pgood_vth is met. The
+       detector takes more of the idle budget (idle 2.59 uA at tt on the
+       extracted core).
      - pgood_vth, 30 samples at every corner, idle_drain
    * - RV5
      - The reference settled 448 ns (tt) and 645 ns (ss_cold) after a 100 ns
        ramp, against 300 ns.
      - serious
      - A native kick charges the mirror gates from a zero-state node until the
-       branch current flows. The reference settles 200, 258 and 119 ns after a
+       branch current flows. The reference settles 224, 293 and 136 ns after a
        100 ns ramp. The ramps of 100 ns to 40 us and the held levels of 0.5 to
        1.8 V are in ``make refstart-sweep``, which was not run for this table.
      - ref_startup at both ramps, ``make refstart-sweep``
@@ -236,17 +238,19 @@ Review of the first macro
      - After a burst PGOOD followed VOUT down to 0.03 to 0.31 V.
      - serious
      - The divider tap is compensated by a MIM from VOUT, and the PGOOD path
-       falls through one inverter and a parallel pull-down. Scratch runs of
-       burstend on the rebuilt detector give PGOOD's fall at 0.65 V at tt but
-       0.59 V at ss_cold and 0.21 V at ff_hot, so both rows stay open.
+       falls through one inverter and a parallel pull-down. A native
+       pull-down with the NOR's PMOS at L 1 um keeps PGOOD below 0.08 of VOUT
+       as VOUT decays to zero, which ended the false falls at 0.01 to 0.26 V.
+       burstend on the schematic core gives PGOOD's fall at 0.684, 0.652 and
+       0.711 V, so fall_level is met and no_low_pgood misses at ss_cold.
      - fall_level and no_low_pgood rows in burstend
    * - RV7
      - The clamp knee was 1.22 V at ff_hot, and nothing read the clamp's
        current at the light-load level.
      - minor
      - A clamp-alone bench prints the knee and the current at 1.0 V. A diode
-       at L 1 into 460 kohm gives the knee at 1.45 V at tt and 0.56 uA at
-       1.0 V at ff_hot (extracted).
+       at L 1 into 2.8 Mohm and a 320/0.3 um shunt give the knee at 1.43 V at
+       tt and 0.53 uA at 1.0 V at ff_hot (extracted).
      - clamp bench, light_load_current row in signoff/clamp.toml
    * - RV8
      - The idle drain was read in one latched state only.
@@ -258,7 +262,7 @@ Review of the first macro
      - In TEST the bridge draws 7.7 to 8.6 mA from each forced node.
      - minor
      - The RF and VOUT plates of the bridge layout are sized for 10 mA. On the
-       extracted core a forced node draws 9.5, 8.7 and 10.7 mA at tt, ss_cold
+       extracted core a forced node draws 9.5, 8.3 and 10.7 mA at tt, ss_cold
        and ff_hot, and the NMOS drain straps inside the device carry 3.6 mA
        each, above the kit's ten-year average limit. Open (design failures).
      - testmode on the extracted core
@@ -267,8 +271,9 @@ Review of the first macro
        0.66 V on a 1.9 mV/ns fall at tt.
      - serious
      - Hysteresis 30 to 50 mV and a falling delay of at most 20 ns at ss_cold,
-       so that PGOOD falls above 0.69 V. The hysteresis is 40 to 44 mV, but
-       the falling path is still too slow at ss_cold and ff_hot (RV6).
+       so that PGOOD falls above 0.69 V. The hysteresis is 32 to 35 mV. The
+       falling delay is about 40 ns at ss_cold, because each further tail
+       unit on VG slows the reference's start-up past 300 ns (RV6).
      - fall_level and no_low_pgood rows
    * - RV11
      - VOUT into 20 kohm tracks the PMOS threshold (1.012 V at tt, 0.921 V at
@@ -284,9 +289,9 @@ Review of the first macro
        for about half of the seeds.
      - serious
      - The detector is designed for a sigma of at most 24 mV with corner means
-       within 30 mV of 0.80 V. The means are 0.788, 0.805 and 0.805 V, within
-       the aim, and the sigma is 26 to 30 mV, above it, so the row is met with
-       less margin against seed scatter than planned.
+       within 30 mV of 0.80 V. The means are 0.787, 0.805 and 0.803 V, within
+       the aim, and the sigma is 22 to 27 mV, above it at tt and ss_cold, so
+       the row is met with less margin against seed scatter than planned.
      - pgood_vth
    * - RV13
      - At -12 dB return loss 6.3% is reflected, so a -10 dB row lets ss_cold
@@ -303,9 +308,11 @@ Review of the first macro
        about 0.40 V more, so stress could reach 2.25 V.
      - serious
      - VOUT at +5 dBm at most 1.50 V at every corner, overshoot and the TEST
-       release included. The clamp was re-sized (RV7), but clamp_hi shows that
-       the rectifier itself holds VOUT near 1.49 V at ss_cold with only about
-       20 uA in the clamp. On the extracted core VOUT peaks at 1.510 V at
-       ss_cold, 10 mV over this budget, and the stress row reads 1.861 V
-       against 1.95 V, held by the test gates rather than the bridge.
-     - vout_max and stress rows in clamp_hi
+       release included, now the project row clamp_level. On the extracted
+       core the rectifier alone settles at 1.500 V at ss_cold and looks like
+       about 175 ohm, so the clamp would need about 100 uA at 1.48 V there.
+       Its knee moves about 105 mV from tt to ss_cold, so that puts it over
+       1 uA at 1.0 V at ff_hot. VOUT peaks at 1.509 V at ss_cold and the row
+       is open. The stress row reads 1.861 V against 1.95 V, held by the test
+       gates rather than the bridge.
+     - clamp_level, vout_max and stress rows in clamp_hi

@@ -21,48 +21,51 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-Whole macro, from `signoff run signoff/gisbulkrect.toml` in the work tree at this landing (PCE, return loss and the junction rows also agree with `make bridge-sweep` on the extracted core). pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME (SIGNOFF OPEN, 17 of 22 spec items passed, every miss on the pending list). pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| PCE at -7 dBm into 2 kohm (%) | at least 30 | 36.3 | 30.5 | 39.3 | extracted core | met |
-| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 547 | 635 | 424 | extracted core, detector schematic | met |
-| PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.701 to 0.874 | 0.716 to 0.894 | 0.728 to 0.881 | schematic | met |
-| Idle drain at 0.8 V (uA) | at most 3 | 1.95 | | | extracted core, detector schematic | met |
-| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.43 | 1.51 | 1.32 | extracted core | met |
+| PCE at -7 dBm into 2 kohm (%) | at least 30 | 36.3 | 30.5 | 39.2 | extracted core | met |
+| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 562 | 652 | 439 | extracted core, detector schematic | met |
+| PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.709 to 0.864 | 0.725 to 0.885 | 0.736 to 0.870 | schematic | met |
+| Idle drain at 0.8 V (uA) | at most 3 | 2.59 | | | extracted core, detector schematic | met |
+| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.43 | 1.51 | 1.33 | extracted core | met |
 | Well error on the test bus (mV) | at most 50 | 1.7 | 3.7 | 7.5 | extracted core | met |
-| VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.92 | extracted core | met |
-| Reference settling, 100 ns ramp (ns) | at most 300 | 200 | 258 | 119 | schematic | met |
+| VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.91 | extracted core | met |
+| Reference settling, 100 ns ramp (ns) | at most 300 | 224 | 293 | 136 | schematic | met |
 | Reference settling, 10 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | met |
 | Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 | schematic | met |
 | Model against transistor PCE (points) | at most 3 | | | | | open, model not built |
 | Return loss at -7 dBm (dB) | at most -20 | -25.5 | | | extracted core | met |
-| VOUT settled into 20 kohm, light load (V) | at least 0.95 | 1.01 | 1.08 | 0.917 | extracted core | open |
+| VOUT settled into 20 kohm, light load (V) | at least 0.95 | 1.01 | 1.08 | 0.914 | extracted core | open |
 | Bridge junction forward bias at -7 dBm (V) | at most 0.3 | 0.21 | 0.28 | 0.23 | extracted core | met |
 | Bridge junction forward bias at +5 dBm (V) | at most 0.3 | 0.08 | 0.10 | 0.06 | extracted core | met |
+| VOUT at +5 dBm, clamp budget (V) | at most 1.50 | 1.429 | 1.509 | 1.330 | extracted core | open |
 | Largest device voltage at +5 dBm (V) | at most 1.95 | 1.84 | 1.86 | 1.85 | extracted core | met |
-| PGOOD delay at +5 dBm (ns) | at most 1000 | 825 | 898 | 616 | extracted core, detector schematic | met |
-| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | | | | extracted core, detector schematic | open, see below |
-| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | | | | extracted core, detector schematic | open, see below |
-| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 0.80 | 0.86 | 0.62 | schematic | open |
-| TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.009 | extracted core | met |
+| PGOOD delay at +5 dBm (ns) | at most 1000 | 869 | 920 | 732 | extracted core, detector schematic | met |
+| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | 0.685 | 0.657 | 0.711 | extracted core, detector schematic | met |
+| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | 0.685 | 0.657 | 0.711 | extracted core, detector schematic | open |
+| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 0.805 | 0.865 | 0.62 | schematic | open |
+| TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.001 | 0.003 | 0.014 | extracted core | met |
 | PCE at tt, stretch (%) | at least 45 | 36.3 | | | extracted core | unmet, gates nothing |
 | PCE gain over tied wells, stretch (points) | at least 3 | -0.99 | | | extracted core | unmet, gates nothing |
 
-burstend (PGOOD when a burst ends and at re-bursts) did not finish within its 30-minute limit at any corner on the extracted core, so its two rows have no figure from this run. Scratch runs of the rebuilt detector put PGOOD's fall at 0.65 V at tt but 0.59 V at ss_cold and 0.21 V at ff_hot, so both stay open. The idle figure is from `signoff sim signoff/gisbulkrect.toml idle --corner tt` after the bench's largest time step was raised to 0.5 ns outside the burst; the whole run with the old 50 ps step did not finish idle within 30 minutes.
+The detector's second pass holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um), so the false falls at 0.01 to 0.26 V that burstend used to read are gone. Its falling delay is still about 40 ns at ss_cold against a 20 ns budget, so PGOOD falls at 0.657 V there and no_low_pgood is open. A faster comparator needs more tail current on VG, and each tail unit slows the reference's start-up, which is already at 293 ns of its 300 at ss_cold. The headroom row misses because the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns (doc/detector.rst and doc/failures.rst).
+
+The clamp budget of 1.50 V at +5 dBm is now the project row clamp_level. At ss_cold the extracted rectifier by itself settles at 1.500 V and is stiff (about 175 ohm), so the clamp would have to draw about 100 uA at 1.48 V there. The knee of a MOS-threshold clamp moves about 105 mV from tt to ss_cold, and a knee that low would draw over 1 uA at 1.0 V at ff_hot. The redrawn clamp (diode into 2.8 Mohm, shunt 320/0.3 um in ten fingers) brings ss_cold to 1.509 V and the ff_hot current at 1.0 V to 0.53 uA.
 
 The bridge was re-sized for PCE at ss_cold and the light-load level at ff_hot together (doc/bridge_sizing.rst). No size reaches both 33% at ss_cold on the schematic and 0.95 V into 20 kohm at ff_hot within the 0.3 V junction row, so the bridge is drawn at 160 um PMOS and 24 um NMOS with a 12:1 n-well switch pair, the best PCE at ss_cold with the junction row met. Drawing added about 24 fF to the core's capacitance at the pins (185 to 209 fF), which costs about a point at ss_cold through the board, so PCE there is 30.5% extracted against 31.5% on the schematic. The board match was set again on the extracted core at tt (`make match`, RL -25.5 dB at tt) and is held at every corner.
 
-The four drawn blocks each have a configuration of their own (signoff/bridge.toml, wellsw.toml, clamp.toml, testgate.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction:
+The four drawn blocks each have a configuration of their own (signoff/bridge.toml, wellsw.toml, clamp.toml, testgate.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction. All four ended SIGNOFF PASS in this landing's `.ci/run`, which gave the figures below.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bridge | RF node above VOUT at 200 uA through one PMOS, VOUT at 0.4 V (mV), rc extraction | at most 422 (1.10 times the schematic's worst) | 303 | 385 | 187 |
 | wellsw | well against its intended terminal in the test mode's forced states (mV) | at most 30 | 0.29 | 1.88 | 7.48 |
-| clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.26 | 0.16 | 0.56 |
+| clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.074 | 0.046 | 0.53 |
 | testgate | TB line against the node it reads, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.001 |
 
-The planted layout fault drops the n-well taps of the switch n-wells onto VOUT in the layout script, and lvs in signoff/wellsw.toml catches it. The earlier netlist slip in the well switches no longer reaches the whole macro, which simulates their layout, and the same layout slip passes test_wells (the node-side switches still hold the wells through their channels), so the well-switch fault caught by the macro's rows is open.
+Two faults are planted in signoff/wellsw.toml. In the layout script, the n-well taps of the switch n-wells are dropped onto VOUT, and lvs catches it. The well-switch slip puts the node-side n-well switches' gates on their own bridge node in the schematic and the layout alike, so LVS still matches. ws_track catches it at about 0.7 V, and test_wells on the whole macro reads the same error in a scratch run.
 
 ![Drawn core](doc/layout.png)
 
@@ -70,11 +73,11 @@ The planted layout fault drops the n-well taps of the switch n-wells onto VOUT i
 
 ![Power-up](doc/powerup_tt.png)
 
-The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two waveform plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup, and date from the first macro on the schematic (128/32 um bridge, first detector); they have not been redrawn for this landing.
+The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two waveform plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup on the extracted core of this landing.
 
-Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings`. Every row holds there. PCE at ss with low passives reads 30.00%, the thinnest margin found (doc/crossings.rst).
+Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings`. At the last landing every row held there, and PCE at ss with low passives read 30.00%, the thinnest margin found (doc/crossings.rst). The crossings were not run again for the redrawn clamp or the detector's second pass.
 
-On the extracted core the whole-macro benches run three to four times slower than on the schematic (a pce run takes about 3.5 minutes, powerup 13, clamp_hi 12), because the drawn bridge and clamp are simulated finger by finger. The whole `signoff run signoff/gisbulkrect.toml` took 52 minutes on 8 cores at this landing, with burstend and idle ended at their time-outs, which is over the 30 minutes CI aims at.
+The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. The `.ci/run` on a clean clone took 25.5 minutes on 8 cores, of which the whole-macro configuration took 24 minutes.
 
 ## Using it
 
