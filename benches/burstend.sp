@@ -6,7 +6,8 @@ burstend: PGOOD when a -7 dBm burst ends, and again after gaps of 0.2, 0.5, 1 an
 .include benches/match.inc
 
 .param pin_dbm=-7
-* burst to 1.5 us (VOUT settles within 1 us), then gaps of 0.2, 0.5, 1 and 2 us, each followed by a 0.8 us burst
+* burst to 1.5 us (VOUT settles within 1 us), then gaps of 0.2, 0.5, 1 and 2 us,
+* each followed by a 0.8 us burst
 venv env 0 pwl(0 0 10n 1 1.5u 1 1.51u 0 1.71u 0 1.72u 1 2.52u 1 2.53u 0
 + 3.03u 0 3.04u 1 3.84u 1 3.85u 0 4.85u 0 4.86u 1 5.66u 1 5.67u 0 7.67u 0 7.68u 1 8.48u 1 8.49u 0)
 xboard env RFP RFN vs vport board pin_dbm={pin_dbm} lb={lb} cb={cb} lm={lm} csh={csh}

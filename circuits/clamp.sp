@@ -19,6 +19,6 @@ xcf GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 * shunt
 * L 0.3 leaks far less than L 0.15 at 1.0 V at ff_hot for the same knee. The gate area is kept
 * near 100 um2 because a longer, larger gate on 2.8 Mohm was too slow to follow the TEST release.
-* Ten 32 um fingers keep the extracted device count low, and each gate is contacted at both ends.
+* Ten 32 um fingers, each gate contacted at both ends, keep the gate's RC far below the 10 ns edge.
 xm VOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=10 ad=46.4 as=55.68 pd=322.9 ps=387.48
 .ends clamp
