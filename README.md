@@ -77,7 +77,7 @@ The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two wave
 
 Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings`. At the last landing every row held there, and PCE at ss with low passives read 30.00%, the thinnest margin found (doc/crossings.rst). The crossings were not run again for the redrawn clamp or the detector's second pass.
 
-The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. The `.ci/run` on a clean clone took 25.5 minutes on 8 cores, of which the whole-macro configuration took 24 minutes.
+The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on a clean clone took 25.5 minutes on 8 cores (whole-macro configuration 24 minutes), and 21.5 minutes (20) in a second clean clone with the locked limits beside it, where lock passed in every configuration and every figure was the same.
 
 ## Using it
 
