@@ -32,6 +32,46 @@ grows as the PMOS threshold falls, which is why VOUT drops from 1.01 V at tt to
 its drain rises from the trough, and a wider PMOS hurts. The n-well cannot
 help at this load, since the crest is barely above VOUT.
 
+Where the light-load charge goes
+--------------------------------
+
+To find what holds the 20 kohm level down at ff_hot, a scratch copy of the
+macro put a zero-volt source in the VOUT lead of every block, and powerup was
+run once at ff_hot on the extracted core. The currents were averaged over the
+last 0.5 us, where VOUT sits at 0.914 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Average current (uA)
+   * - Bridge to VOUT, forward half of each cycle
+     - 200.1
+   * - VOUT back into the bridge
+     - 149.2
+   * - 20 kohm load
+     - 45.7
+   * - Power-good detector
+     - 4.07
+   * - Well switches
+     - 0.85
+   * - Clamp
+     - 0.16
+   * - Test gates
+     - 0.10
+
+The bridge hands back three quarters of what it delivers. That return is an
+upper bound on the reverse conduction, because it also holds the displacement
+current through the PMOS gate overlap and the n-well junctions, which swing
+with the opposite node. Among the macro's own loads only the detector counts.
+It draws more than the whole macro's idle drain at tt (2.59 uA at 0.8 V),
+because the beta multiplier's current goes as the inverse square of its
+resistor, which is low at ff_hot. Removing it entirely would raise
+VOUT by about 14 mV (the bridge looks like about 3.4 kohm between the 2 kohm
+and 20 kohm operating points), not the 36 mV the row needs. The cause is the
+reverse conduction of the PMOS, and the sweep below is the way we found to
+move it, at the cost of PCE at ss_cold.
+
 Sweep
 -----
 
