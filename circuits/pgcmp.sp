@@ -2,12 +2,14 @@
 .subckt pgcmp VOUT VSS VREF VG READY PON PGOOD
 
 * divider, about 0.17 uA at 0.8 V: TAP = VOUT*RB/(RT+RB+RH), and RH is shorted while PGOOD
-* is low, which raises the rising threshold. xct compensates the tap's capacitance to VSS.
-xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2300 $ 2.3 Mohm
+* is low, which raises the rising threshold. xct compensates the tap's capacitance to VSS and
+* over-compensates a little, so that TAP leads on a fast fall. A larger MIM also leaves TAP high
+* for about a microsecond after a fast rise, and a short burst then ends with PGOOD falling late.
+xrt VOUT TAP VSS sky130_fd_pr__res_high_po w=0.35 l=2170 $ 2.17 Mohm
 xrb TAP NH VSS sky130_fd_pr__res_high_po w=0.35 l=2350 $ 2.35 Mohm
-xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.30 Mohm, sets the hysteresis
+xrh NH VSS VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.27 Mohm, sets the hysteresis
 xmh NH PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * stage 1: native pair at VREF's level, resistive loads, tail mirrored from VG
 * ST1 reads the tail current for refmin (drop on RT1)
@@ -26,16 +28,16 @@ xn2b D2B D1A CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 units, CMP slews the output branch's current
 xp2a D2A D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b D2B D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6:1, so CMP slews in 4 ns at ss_cold
 xp3b D3 D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3a D3 D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn3b CMP D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn3b CMP D3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 7:1 from D2B, a little above the PMOS side, so CMP trips early on a fall
 xlk CMP VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few nA, so a starved stage 2 reads low
 
 * PGOOD = NOR(CMPB, READYB): the falling path is one inverter and a parallel pull-down.
 * lvt NMOS are drawn at L = 0.5 um, where they are strongest at low gate drive.
-xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so CMPB rises early on a falling CMP
+xi1p CMPB CMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, so CMPB rises early on a falling CMP
+xi1n CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak for the same reason
 xr1p READYB READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1n READYB READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1p NO CMPB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,12 +1,12 @@
 Power-good detector
 ===================
 
-The detector raises PGOOD once VOUT has passed about 0.80 V and drops it again
-about 35 mV lower. It is two leaf cells joined at the level pgood: pgref builds
+The detector raises PGOOD once VOUT has passed about 0.79 V and drops it again
+35 to 40 mV lower. It is two leaf cells joined at the level pgood: pgref builds
 a reference voltage VREF and a bias line VG from a beta multiplier, and pgcmp
 compares a divided VOUT against VREF and drives PGOOD. Everything runs from
-VOUT, and the whole detector draws 2.56 uA with VOUT held at 0.8 V and PGOOD
-high (tt, scratch DC sweep of the pgood level down from 1.8 V).
+VOUT, and the whole detector draws 2.66 uA with VOUT held at 0.8 V and PGOOD
+high (tt, scratch run of the pgood level with VOUT stepped to 0.8 V).
 
 Reference
 ---------
@@ -63,28 +63,43 @@ read high with almost no branch current.
 Comparator
 ----------
 
-The divider is res_high_po, 2.3 Mohm from VOUT to the tap TAP and 2.35 Mohm
-plus 0.30 Mohm below it, about 0.16 uA at 0.8 V. While PGOOD is low the bottom
-0.30 Mohm is shorted, which raises the rising threshold to
-VREF (2.3 + 2.35)/2.35, about 0.79 V. The divider's poly capacitance to the
-substrate makes TAP trail a falling VOUT. With a 5 x 5 um MIM from VOUT to TAP,
-PGOOD did not fall at all at tt and ss_cold while VOUT fell at 2.5 mV/ns from
-1.0 to 0.3 V (nominal scratch runs). A 12 x 12 um MIM compensates it, and on a
-fast fall it makes TAP lead, so TAP crosses VREF at about 0.78 V, above the
-slow falling threshold. A larger MIM leads further but eats the hysteresis on
-the slow triangle. With the 0.30 Mohm segment the hysteresis is 32 to 35 mV.
+The divider is res_high_po, 2.17 Mohm from VOUT to the tap TAP and 2.35 Mohm
+plus 0.27 Mohm below it, about 0.17 uA at 0.8 V. While PGOOD is low the bottom
+0.27 Mohm is shorted, which raises the rising threshold. VREF (2.17 + 2.35)/2.35
+is 0.77 V, and the comparator's output mirrors (below) add about 16 mV, so the
+rising threshold is 0.785 V at tt without mismatch. It is kept well below
+0.8 V on purpose. With the threshold at 0.799 V the idle bench's 0.8 V sat at
+the trip point, CMP stayed at mid-supply and the macro drew 3.64 uA.
+
+The divider's poly capacitance to the substrate makes TAP trail a falling VOUT.
+With a 5 x 5 um MIM from VOUT to TAP, PGOOD did not fall at all at tt and
+ss_cold while VOUT fell at 2.5 mV/ns from 1.0 to 0.3 V (nominal scratch runs).
+The MIM is now 10.5 x 10.5 um, which over-compensates a little, so TAP leads on
+a fast fall. The lead has a cost. After a fast rise TAP sits above its
+divided value for about a microsecond, and in burstend the burst that follows
+the 2 us gap is only 0.8 us long. With a 12 um MIM, TAP was still 24 mV high
+when that burst ended, and PGOOD fell 53 mV lower than after the first burst.
+A smaller MIM loses more lead than it saves (see the design failures). The
+MIM also sets the hysteresis on the slow triangle, 35 to 40 mV as the sample
+mean over the three corners with the 0.27 Mohm segment.
 
 Stage 1 is a native pair (W = 10, L = 2 um) at the level of VREF, with
 300 kohm loads and a tail of five VG copies under a native cascode. Its tail
 runs through a 20 kohm res_high_po, and the drop there (ST1) is the comparator
 bias that refmin reads. Stage 2 is an lvt pair on stage 1's outputs with PMOS
-diode loads, a tail of three VG copies, and a push-pull output CMP mirrored
-at 2:1. CMP is high while TAP is above VREF. A native with its gate on its
+diode loads, a tail of three VG copies, and a push-pull output CMP. The
+output mirrors are 6:1 from D2A (xp3a) and 7:1 from D2B (xp3b and xn3b), so CMP
+slews with up to seven times a stage 2 branch current. Little of that flows
+while the comparator is far from its trip point, but with TAP within a few
+millivolts of VREF the output branch carries about 1.5 uA at tt. The pull-down
+side is the larger one, which moves the trip point up and makes CMP fall
+earlier. CMP is high while TAP is above VREF. A native with its gate on its
 source leaks a few nA from CMP, so a comparator starved at low VOUT reads low.
 
 PGOOD = NOR(CMPB, READYB), and PON also pulls PGOOD low. The inverter that
-makes CMPB has a weak NMOS (W = 0.42, L = 1 um), so CMPB rises while CMP is
-still above mid-supply on a falling edge. The NOR's PMOS are drawn at
+makes CMPB has a weak NMOS (W = 0.42, L = 1 um) and a strong PMOS
+(W = 3, L = 0.35 um), so CMPB rises while CMP is still above mid-supply on a
+falling edge. The NOR's PMOS are drawn at
 L = 1 um, and a native of 1 x 4 um with its gate on VSS hangs on PGOOD. Once
 VOUT has decayed below about 0.1 V every gate in the NOR sits near VSS, and at
 ff_hot the lvt PMOS at L = 0.35 um leaked more than the NMOS conducted, so
@@ -99,33 +114,40 @@ so a falling VOUT pulls charge out of VG and N2. At ss_cold VG drops by 19 to
 tail current, and VREF drops by about 27 mV. The table below follows one falling edge at ss_cold
 through the comparator (scratch run of the pgood level, VOUT from a 50 uA
 source gated off into 20 pF and 20 kohm, nominal devices). Times are from the
-crossing of the stage before.
+crossing of the stage before, and the first row is timed from TAP crossing
+VREF.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
    * - Crossing
-     - Two tail units, 600 kohm loads (ns)
+     - 2:1 output mirrors, 12 um MIM (ns)
      - Present sizes (ns)
    * - Stage 1 outputs
-     - 18
-     - 6
+     - 6.5
+     - 6.5
    * - Stage 2 outputs
-     - 3
-     - 2
+     - 2.1
+     - 3.1
    * - CMP at VOUT/2
-     - 39
-     - 21
+     - 21.2
+     - 4.2
    * - CMPB at VOUT/2
-     - 13
-     - 8
+     - 8.8
+     - 6.0
    * - PGOOD at VOUT/2
-     - 10
-     - 5
+     - 4.9
+     - 3.6
    * - VOUT at PGOOD's fall (V)
-     - 0.634
-     - 0.705
+     - 0.693
+     - 0.711
+
+A gated current source understates how fast the rectifier recharges VOUT
+after a gap, and so misses the TAP lead left by a fast rise. For the burstend
+pattern we use a Norton source instead (1.356 V behind 5 kohm, gated, into
+20 pF and 20 kohm), which reproduces VOUT's rise within a few millivolts. It
+gave the five falls of burstend at ss_cold within 2 mV of the schematic run.
 
 Every tail unit on VG also slows the reference's start-up by about 8 ns at
 ss_cold, which is why stage 1 has five units and not six.
@@ -178,7 +200,8 @@ what it was with 600 kohm and two units, and the 30-sample sigma fell from
 to 33 mV. A trial with a W = 4, L = 1 um stage 2 pair brought the total to
 17 mV but slowed the falling edge from 33 to 77 ns at tt, so it was not kept.
 The PMOS mirrors of the core and of the second step come next, at about
-10 mV each.
+10 mV each. The larger output mirrors of stage 2 brought the 30-sample sigma
+to 23.4, 24.5 and 21.0 mV at tt, ss_cold and ff_hot.
 
 Results
 -------
@@ -186,7 +209,9 @@ Results
 All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
 tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with
 ``--schematic`` for the whole-macro benches and 30 mismatch samples for
-pgood_th. The idle bench was run at tt only, as its row asks.
+pgood_th. The idle bench was run at tt only, as its row asks, on the
+extracted core and clamp. burstend was also run on the extracted core at
+ss_cold (see Open points).
 
 .. list-table::
    :header-rows: 1
@@ -198,32 +223,37 @@ pgood_th. The idle bench was run at tt only, as its row asks.
      - ff_hot
      - Limit, bench
    * - Rising threshold, mean (V)
-     - 0.787
-     - 0.805
-     - 0.803
+     - 0.791
+     - 0.813
+     - 0.800
      - pgood_th, 30 samples
    * - Rising threshold, sigma (mV)
-     - 25.8
-     - 26.7
-     - 22.4
+     - 23.4
+     - 24.5
+     - 21.0
      - design aim 24, pgood_th
    * - Rising threshold, 3 sigma band (V)
-     - 0.709 to 0.864
-     - 0.725 to 0.885
-     - 0.736 to 0.870
+     - 0.720 to 0.861
+     - 0.740 to 0.887
+     - 0.737 to 0.863
      - 0.68 to 0.92, pgood_th
    * - Hysteresis, sample mean (mV)
-     - 32.4
-     - 35.1
-     - 32.9
+     - 35.7
+     - 40.4
+     - 35.0
      - 30 to 50, pgood_th
    * - Reference settled, 100 ns ramp (ns)
-     - 224
-     - 293
+     - 225
+     - 294
      - 136
      - 300, refstart
+   * - Reference settled, 10 us ramp (ns)
+     - 0
+     - 0
+     - 0
+     - 300, refstart
    * - READY after the 100 ns ramp (ns)
-     - 353
+     - 352
      - 406
      - 341
      - refstart
@@ -233,35 +263,38 @@ pgood_th. The idle bench was run at tt only, as its row asks.
      - 0.35
      - 0.8, refloop
    * - Lowest VOUT within 5% (V)
-     - 0.805
-     - 0.865
+     - 0.800
+     - 0.855
      - 0.62
      - 0.6, refmin
    * - VOUT when PGOOD falls (V)
-     - 0.684
-     - 0.652
-     - 0.711
+     - 0.703
+     - 0.690
+     - 0.719
      - at least 0.6, burstend
    * - Lowest VOUT with PGOOD high (V)
-     - 0.684
-     - 0.652
-     - 0.711
+     - 0.703
+     - 0.690
+     - 0.719
      - at least 0.68, burstend
    * - PGOOD after power-up (ns)
-     - 527
-     - 570
-     - 437
+     - 533
+     - 584
+     - 439
      - 1000, powerup
    * - PGOOD at +5 dBm (ns)
-     - 856
-     - 927
-     - 666
+     - 892
+     - 945
+     - 772
      - 1000, clamp_hi
    * - Macro drain at 0.8 V (uA)
-     - 2.62
+     - 2.70
      - not run
      - not run
      - 3 at tt, idle
+
+The +5 dBm figures did not move with the comparator. The committed netlist of
+the second pass gives the same 772 ns at ff_hot.
 
 Start-up cases
 --------------
@@ -269,7 +302,7 @@ Start-up cases
 The sweep below was run with the netlist of commit e08df29, before the
 comparator got its present tails, and has not been repeated since. Each
 added tail unit on VG slows the reference by about 8 ns at ss_cold, so the
-100 ns ramp to 0.8 V now settles in 224, 293 and 136 ns (Results). ``make
+100 ns ramp to 0.8 V now settles in 225, 294 and 136 ns (Results). ``make
 refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to 0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
 every corner. Settled is judged against a DC sweep down from 1.85 V to the
 same level, so at 0.5 and 0.6 V the reference is judged against its own
@@ -457,40 +490,68 @@ settles within 300 ns at every corner. On 100 ns ramps to other levels it
 takes longer, up to 566 ns at 1.8 V (ss_cold), and at 0.5 V it takes 712 ns
 (tt) and 1664 ns (ss_cold).
 
+The 0.5 V cases were run again with the present netlist (refstart with
+vend = 0.5). READY rises and the reference settles at every corner, but
+slowly, and on the 100 ns ramp at tt READY again rises before the branch
+current is inside 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 14
+
+   * - Ramp to 0.5 V
+     - Settled, tt (ns)
+     - READY, tt (ns)
+     - Settled, ss_cold (ns)
+     - READY, ss_cold (ns)
+     - Settled, ff_hot (ns)
+     - READY, ff_hot (ns)
+   * - 100 ns
+     - 841
+     - 755 (a)
+     - 1833
+     - 2282
+     - 388
+     - 400
+   * - 10 us
+     - 0
+     - -2147
+     - 248
+     - 937
+     - 0
+     - -2664
+
 Open points
 -----------
 
-Two rows are still missed on the schematic. detector_headroom misses at every
-corner, and no_low_pgood misses at ss_cold, where PGOOD falls at 0.652 V. The
-threshold sigma is above its design aim at tt and ss_cold, and ref_startup
-has only 7 ns of margin at ss_cold.
+detector_headroom is still missed at every corner (0.800, 0.855 and 0.62 V),
+and ref_startup has only 6 ns of margin at ss_cold. no_low_pgood now holds,
+with 10 mV of margin at ss_cold on the schematic (0.690 V) and 14 mV on the
+extracted core (0.694 V).
 
 The branch current and the comparator bias leave their 5% band near 0.8 V
 (refmin). Most of the band is used between 1.8 and 0.8 V already, because the
 core's PMOS copies drive VG and N2, so their drain voltage moves by a volt,
 while the diode's stays at one VSG. The comparator's tails follow VG, so the
-comparator bias leaves its band with the core. Making the upper device of
-every self-cascode longer and wider (W 100, L 1 um) fixes refmin at every
-corner (0.545, 0.595 and 0.525 V, with W 8 um VG units and a 2 x 4 um native
-for xnc2), but the gate area on X and VG slows the reference's start-up to
-540 ns at tt and 1000 ns at ss_cold. A start-up kick that lets go on the
-current comparison, instead of on VG, might recover that time. At ss_cold
-the stack of branch 2 is the second limit, since the PMOS diode needs about
-0.42 V and X must stay above Y.
+comparator bias leaves its band first, and it is the VG copy (xpca, xpcb)
+that loses the most current. Making the upper device of every self-cascode
+longer and wider (W 100, L 1 um) fixes refmin at tt and ff_hot, but the gate
+area on X and VG slows the reference's start-up to about 680 ns at ss_cold.
+A kick that lets go on the branch current does not bring that back (design
+failures, third pass). Near its operating point the loop settles with a time
+constant of the gate capacitance times nUT over the branch current, about
+100 ns at ss_cold with the long devices, and no kick shortens that part. At
+ss_cold the stack of branch 2 is the second limit, since the PMOS diode needs
+about 0.42 V and X must stay above Y.
 
-At ss_cold PGOOD falls about 40 ns after TAP crosses VREF on the first
-burst of the scratch run (0.705 V), and the later, lower bursts of burstend
-fall at 0.652 V. CMP's slew is the longest step. VG sags by about 20 mV during
-a fast fall, so every tail runs at a half to two thirds of its current just
-then. Narrower PMOS copies, or a layout that keeps the copies' drain
-junctions small, would reduce the sag. A faster output stage would need
-current that the idle row no longer leaves (2.62 of 3 uA at tt).
+The falling edge now loses most of its time before the comparator. VG sags by
+about 20 mV during a fast fall and VREF drops by 30 mV with it, while the
+comparator itself takes about 20 ns at ss_cold. The lowest fall in burstend
+follows the short burst after the 2 us gap, where TAP still carries the lead
+of the fast rise. Narrower PMOS copies, or a layout that keeps the copies'
+drain junctions small, would reduce the sag.
 
-Stage 2 still sets the threshold sigma (25.8 and 26.7 mV against 24 mV at tt
-and ss_cold). A larger stage 2 pair lowers it but slows the falling edge.
-
-The kick overshoots more the higher VOUT ends, because PON rises with VOUT. In
-the sweep above, on 100 ns ramps to held levels of 1.0 to 1.8 V the reference
-settles in 250 to 570 ns, and at 0.5 V (tt and ss_cold) READY rises while the current is still
-moving, since the replica's copies have little drain voltage there. A kick
-that lets go on the current comparison rather than on VG would fix both.
+The output mirrors draw about 1.5 uA at tt while TAP is within a few
+millivolts of VREF. The idle row only sees the nominal threshold, 15 mV below
+0.8 V, but a sample whose threshold falls close to a held VOUT will draw that
+much more.

@@ -379,3 +379,78 @@ Threshold sigma up with 200 kohm stage 1 loads
    tt, because stage 2's offset is divided by that gain. Loads of 300 kohm
    bring the gain to about 1.25 times the former and the sigma to 26 mV, and
    the falling edge came out 10 mV higher at ss_cold as well.
+
+Power-good detector, third pass
+-------------------------------
+
+The entries below come from scratch runs of the pgood level at ss_cold, with
+the refstart ramp (100 ns to 0.8 V) or the burstend pattern, unless a bench
+is named.
+
+Kick released on the current comparison
+   KR was made to pull PON down through an lvt NMOS (W 1, L 0.5 um), and the
+   reset of KR by PON was removed. The overshoot fell from 2.0 to 1.4 times
+   the settled current, but the current then dipped to 0.82 and came back
+   over several hundred nanoseconds. The reference settled in 588 ns
+   against 295 ns, and READY rose with the current at 0.91, so it was not
+   kept.
+
+Stronger kick on X
+   xkx at 1 x 2, 2 x 1 and 1 x 1 um instead of 1 x 4 um, still released on
+   VG, pulled X down sooner but overshot 2.7 to 3.3 times. The reference
+   settled in 408 to 418 ns and READY rose 11 to 194 ns after the ramp, long
+   before it settled.
+
+Long self-cascodes with a kick released on the current
+   With the upper self-cascode devices at W 100, L 1 um, refmin held to 0.54,
+   0.70 and 0.52 V (tt, ss_cold, ff_hot), and to 0.68 V at ss_cold with
+   natives of 2 x 4 um (xnc2) and 1 x 4 um (xc1). Start-up took 676 ns. About
+   280 ns of it was xkx pulling the larger X down and 340 ns the decay from a
+   1.8 times overshoot. A 1 x 1 um xkx released by a second comparison (a
+   copy of xqb with 8 to 14 units, loaded by four copy units, tripping at 90
+   to 115% of the current) settled in 407 to 438 ns. X was pulled 125 mV below
+   its final level before the release took hold, so the current still
+   overshot 2.6 to 3.2 times, and READY rose early. Near the operating point
+   the loop settles with a time constant of about 100 ns with these gates, so
+   a kick can only shorten the first phase. Not kept.
+
+Smaller VREF divider
+   The slow tail of VREF after the overshoot is mostly P2, because the
+   divider carries about 120 nA across a full VGS between N2 and P2. A divider
+   of 0.5 and 1 Mohm moved VREF from 0.410 to 0.399 V and the settling time to
+   400 ns, so the 1 and 2 Mohm divider stays.
+
+Slow CMP on the falling edge
+   CMP took 21 ns to slew at ss_cold through its 2:1 mirrors. Widening xp3a
+   and xn3b together (4:1, 6:1) or only xn3b raised the lowest fall by 18 to
+   35 mV, and the PGOOD drain at 0.8 V by 0.07 to 0.21 uA. The output mirrors
+   are now 6:1 (xp3a) and 7:1 (xn3b with xp3b), and xi1p is 3 um wide. CMP
+   slews in 4 ns and the whole comparator takes about 20 ns. A fourth stage 2
+   tail unit gained only 6 mV, and a sixth stage 1 unit 4 mV.
+
+Lead of the tap MIM after a fast rise
+   In burstend the lowest fall at ss_cold follows the 0.8 us burst after the
+   2 us gap (0.688 V against 0.741 V after the first burst). The 12 um MIM
+   over-compensates the divider, and 0.5 us after the fast rise TAP was still
+   24 mV above its divided value. A 10.5 um MIM gave 0.690 V at the last
+   burst and 0.723 V at the first. MIMs of 6 to 10 um lost more at the other
+   bursts than they gained at the last (0.54 to 0.693 V). The 10.5 um MIM
+   widened the hysteresis from 32 to 40 mV, so the hysteresis segment went
+   from 0.30 to 0.27 Mohm.
+
+Idle drain at the rising threshold
+   With the divider at 2.25 Mohm the rising threshold was 0.799 V at tt. The
+   idle bench holds VOUT at 0.8 V, where the comparator sat at its trip point
+   with CMP at 0.48 V, and the macro drew 3.64 uA. At 2.17 Mohm the threshold
+   is 0.785 V and the drain 2.70 uA.
+
+Coupling into VG on a fast fall
+   A 4 x 4 um MIM from VOUT to VG lowered the last fall by 16 mV, which shows
+   how much the sag of VG costs. An 8 x 8 um MIM from VOUT to X or from VG to
+   VSS gained 3 mV each, too little for the gate load they add at start-up.
+
+Gated current source for the falling edge
+   A 50 uA source gated into 20 pF and 20 kohm recharges VOUT far more slowly
+   than the rectifier. It missed the TAP lead left by the fast rise and put
+   the lowest fall at the wrong burst. A Norton source of 1.356 V behind
+   5 kohm reproduced burstend's five falls at ss_cold within 2 mV.
