@@ -1,24 +1,25 @@
-* clamp: shunt clamp on VOUT, knee near 1.45 V
+* clamp: shunt clamp on VOUT, knee near 1.33 V at ss_cold
 .subckt clamp VOUT VSS
 
 * gate drive
-* L 1 rather than 0.5 because the longer PMOS has a higher threshold and less DIBL, which halves
-* the light-load current at ff_hot for the same knee at tt. Its gate area couples GATE to the
-* n-well at VOUT like the kick capacitor, so it is not made longer.
-xd GATE GATE VOUT VOUT sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ wide enough to charge the shunt gate on a fast step
-* 2.8 Mohm, so the branch draws about 0.1 uA at 1.0 V at ff_hot. At 460 kohm it drew 0.45 of
-* the clamp's 0.56 uA there and left nothing for a stronger shunt.
-xr GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
+* The sense PMOS takes its gate from a tap 0.4 of the way up the resistor, so GATE moves about
+* 1.7 times as fast as VOUT above the knee and sits near VSS below it.
+* Two 0.5 um fingers at L 4 run at a high current density, where the knee moves 130 mV from
+* ss_cold to ff_hot against 255 mV for the old 30/1 diode.
+xd GATE TAP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+* 2.8 Mohm in all, 1.7 above the tap and 1.1 below, so the branch draws about 80 nA at
+* 1.0 V at ff_hot.
+xra GATE TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1800
+xrb TAP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 
-* The gate settles through the resistor far slower than a 10 ns envelope
-* edge, so a small capacitor kicks the gate on fast steps. It is kept small because it also
-* turns the shunt on during a slow power-up ramp. The top plate is on GATE, so the bottom
+* The sense PMOS is far too weak to lift the gate on a 10 ns step, so a small capacitor
+* kicks it. A larger one holds VOUT down during the -7 dBm power-up, because the gate then
+* discharges through 2.8 Mohm for microseconds. The top plate is on GATE, so the bottom
 * plate's parasitic lands on VOUT.
 xcf GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * shunt
-* L 0.3 leaks far less than L 0.15 at 1.0 V at ff_hot for the same knee. The gate area is kept
-* near 100 um2 because a longer, larger gate on 2.8 Mohm was too slow to follow the TEST release.
-* Ten 32 um fingers, each gate contacted at both ends, keep the gate's RC far below the 10 ns edge.
-xm VOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=10 ad=46.4 as=55.68 pd=322.9 ps=387.48
+* L 0.3 leaks far less than L 0.15 at 1.0 V at ff_hot. Five 32 um fingers are enough for the
+* release at ss_cold and keep the gate at half the old area, so the kick moves it further.
+xm VOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.3 nf=5 ad=27.84 as=27.84 pd=193.74 ps=193.74
 .ends clamp

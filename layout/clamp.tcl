@@ -10,9 +10,10 @@ snap internal
 # sizes, as in circuits/clamp.sp
 set shunt_w 32
 set shunt_l 0.3
-set shunt_nf 10
+set shunt_nf 5
 set res_l 60
 set res_nx 50
+set res_tap 30
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -48,11 +49,13 @@ set shunt_y [expr {$shunt_w / 2.0}]
 set gate_x [expr {($shunt_nf - 1) * $pitch / 2 + 0.48}]
 
 # gate net row above the shunt, diode, capacitor and resistor positions
+# The diode sits below the VOUT strap so that its gate can be reached on metal4.
 set row1 [expr {$shunt_y + 1.9}]
 set row2 [expr {$shunt_y + 2.5}]
 set spine [expr {-$shunt_x - 2.5}]
-set diode_x [expr {$shunt_x + 5.1}]
-set cap_x [expr {$diode_x + 10.5}]
+set diode_x [expr {$shunt_x + 8.1}]
+set diode_y -3.0
+set cap_x [expr {$diode_x + 13.5}]
 set cap_y 2.5
 set res_x [expr {($spine + $cap_x + 5.93) / 2}]
 set res_y [expr {$row2 + 4.0 + $res_l / 2.0}]
@@ -64,9 +67,9 @@ box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm w $shunt_w l $shunt_l nf $shunt_nf guard 1 \
     viagt 100 viagb 100
 place xm 0 0
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 xd w 15 l 1 nf 2 guard 1 \
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 xd w 0.5 l 4 nf 2 guard 1 \
     viagl 100 viagr 100
-place xd $diode_x 0
+place xd $diode_x $diode_y
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr w 0.35 l $res_l nx $res_nx guard 1 viagb 100
 place xr $res_x $res_y
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w 10 l 10
@@ -100,16 +103,28 @@ rect metal1 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] [ex
 via via1 [expr {$tap - 0.13}] [expr {-$shunt_y - 0.93}] [expr {$tap + 0.13}] [expr {-$shunt_y - 0.67}]
 rect metal2 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] -4.6
 
-# diode: gate to drain, sources to the n-well ring
-rect metal1 [expr {$diode_x - 1.125}] 7.705 [expr {$diode_x + 1.125}] 7.935
-rect metal1 [expr {$diode_x - 0.2}] 7.4 [expr {$diode_x + 0.2}] 7.935
-via via1 [expr {$diode_x - 0.13}] 7.47 [expr {$diode_x + 0.13}] 7.73
-rect metal1 [expr {$diode_x - 1.745}] -7.0 [expr {$diode_x - 1.405}] 7.0
-rect metal1 [expr {$diode_x + 1.405}] -7.0 [expr {$diode_x + 1.745}] 7.0
-via via1 [expr {$diode_x + 1.445}] 0.9 [expr {$diode_x + 1.705}] 2.0
-rect metal2 [expr {$diode_x + 1.35}] 0.8 [expr {$diode_x + 2.1}] 4.6
-via via2 [expr {$diode_x + 1.45}] 2.8 [expr {$diode_x + 2.0}] 4.2
+# diode sources to the n-well ring, ring up to the VOUT strap
+foreach side {-1 1} {
+    set x1 [expr {$diode_x + $side * 4.175}]
+    set x2 [expr {$diode_x + $side * 4.975}]
+    rect metal1 [expr {min($x1, $x2)}] [expr {$diode_y - 0.25}] [expr {max($x1, $x2)}] [expr {$diode_y + 0.25}]
+}
+rect metal1 [expr {$diode_x + 4.745}] [expr {$diode_y + 0.3}] [expr {$diode_x + 5.1}] [expr {$diode_y + 1.055}]
+via via1 [expr {$diode_x + 4.79}] [expr {$diode_y + 0.5}] [expr {$diode_x + 5.05}] [expr {$diode_y + 0.9}]
+rect metal2 [expr {$diode_x + 4.7}] [expr {$diode_y + 0.4}] [expr {$diode_x + 5.2}] 4.4
+via via2 [expr {$diode_x + 4.75}] 2.8 [expr {$diode_x + 5.15}] 4.2
 
+# diode drain up to the gate net
+rect metal1 [expr {$diode_x - 0.2}] [expr {$diode_y - 0.25}] [expr {$diode_x + 0.2}] [expr {$diode_y + 0.25}]
+via via1 [expr {$diode_x - 0.13}] [expr {$diode_y - 0.13}] [expr {$diode_x + 0.13}] [expr {$diode_y + 0.13}]
+rect metal2 [expr {$diode_x - 0.2}] [expr {$diode_y - 0.2}] [expr {$diode_x + 0.2}] $row2
+
+# diode gates joined, and stacked up to metal4 for the tap
+set tap_x [expr {$diode_x + 2.0}]
+set tap_y [expr {$diode_y + 0.75}]
+rect metal1 [expr {$diode_x - 4.125}] [expr {$diode_y + 0.455}] [expr {$diode_x + 4.125}] [expr {$diode_y + 0.685}]
+rect metal1 [expr {$tap_x - 0.25}] [expr {$diode_y + 0.455}] [expr {$tap_x + 0.25}] [expr {$diode_y + 0.95}]
+via via1 [expr {$tap_x - 0.13}] [expr {$tap_y - 0.13}] [expr {$tap_x + 0.13}] [expr {$tap_y + 0.13}]
 # resistor segments in series, the first to the gate net and the last to the ring
 for {set k 0} {$k < $res_nx - 1} {incr k} {
     set x1 [expr {$res_first + 0.83 * $k - 0.125}]
@@ -123,6 +138,20 @@ for {set k 0} {$k < $res_nx - 1} {incr k} {
 rect metal1 [expr {$res_first - 0.16}] [expr {$res_bottom - 2.05}] [expr {$res_first + 0.16}] [expr {$res_bottom - 1.65}]
 via via1 [expr {$res_first - 0.13}] [expr {$res_bottom - 1.98}] [expr {$res_first + 0.13}] [expr {$res_bottom - 1.72}]
 set res_last [expr {$res_first + 0.83 * ($res_nx - 1)}]
+
+# resistor tap to the diode gates on metal4, clear of the capacitor
+set strap_x [expr {$res_first + 0.83 * ($res_tap - 0.5)}]
+set strap_y [expr {$res_bottom - 1.7}]
+foreach {x y} [list $tap_x $tap_y $strap_x $strap_y] {
+    rect metal2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    via via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+}
+via via1 [expr {$strap_x - 0.13}] [expr {$strap_y - 0.13}] [expr {$strap_x + 0.13}] [expr {$strap_y + 0.13}]
+rect metal4 [expr {$strap_x - 0.35}] [expr {$tap_y - 0.35}] [expr {$strap_x + 0.35}] [expr {$strap_y + 0.35}]
+rect metal4 [expr {$tap_x - 0.35}] [expr {$tap_y - 0.35}] [expr {$strap_x + 0.35}] [expr {$tap_y + 0.35}]
 rect metal1 [expr {$res_last - 0.125}] [expr {$res_bottom - 2.6}] [expr {$res_last + 0.125}] [expr {$res_bottom - 2.0}]
 
 # resistor ring to the shunt ring
