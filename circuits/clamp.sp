@@ -1,4 +1,4 @@
-* clamp: shunt clamp on VOUT, knee near 1.33 V at ss_cold
+* clamp: shunt clamp on VOUT, knee near 1.35 V at ss_cold
 .subckt clamp VOUT VSS
 
 * gate drive

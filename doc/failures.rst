@@ -101,7 +101,7 @@ clamp_hi at ss_cold is the rectifier's settled level
    at ss_cold, but the knee moves about 105 mV from tt to ss_cold in every
    sizing tried, mostly with temperature (82 mV from 27 to 0 C at tt). The
    knee would have to sit near 1.38 V at tt, where the clamp draws 1.1 to
-   1.2 uA at 1.0 V at ff_hot. Not fixed.
+   1.2 uA at 1.0 V at ff_hot. Fixed by the resistor tap (see below).
 
 Resistor branch leak at ff_hot
    At 460 kohm the diode and resistor branch drew 0.45 of the clamp's 0.56 uA
@@ -118,6 +118,89 @@ Long shunt gate too slow for the TEST release
    shunt is now L 0.3 with 96 um2 of gate. It still lags by a few hundred
    nanoseconds, so the peak (1.509 V) comes at the release and the peak has
    fallen to 1.505 V by the end of the run.
+
+The old clamp on the schematic at ss_cold
+   With the old clamp, clamp_hi on the schematic read 1.554 V at ss_cold,
+   well above the 1.509 V of the extracted core. The schematic rectifier
+   settles near 1.535 V after the TEST release, so it needs about 400 uA in
+   the clamp at 1.47 V to keep the peak under 1.50 V. The entry above that
+   reads 1.491 V without a clamp no longer holds on the schematic either.
+
+Gain stages between the sense node and the shunt
+   Three ways of adding gain were tried in scratch decks, with the rectifier
+   replaced by 1.548 V behind 175 ohm, 20 pF and 20 kohm, and a 10 ns step
+   from 1.404 V standing in for the TEST release. Every one was rejected.
+
+   * The diode and resistor node drove an NMOS with a resistor load, whose
+     drain drove a PMOS shunt. The DC curve was good (knee 1.45 V at ss_cold,
+     1.18 V at ff_hot, 0.12 uA at 1.0 V at ff_hot), but the PMOS gate is
+     coupled to its n-well at VOUT and must fall about 0.9 V, so the step
+     peaked at 1.53 V.
+   * A PMOS and NMOS diode stack mirrored into the resistor load sensed fast,
+     but the knee moved 290 to 320 mV from ss_cold to ff_hot, and with the
+     knee at 1.44 V at ss_cold it drew 0.97 uA at 1.0 V at ff_hot.
+   * A second, inverting stage in front of an NMOS shunt made the knee very
+     sharp (100 uA to 1.7 mA within 2 mV), but the loop then has a gain of
+     some hundreds around the rectifier's 175 ohm and 20 pF. VOUT went into a
+     limit cycle between 1.14 and 1.50 V at ss_cold, and a kick capacitor on
+     the shunt gate did not stop it.
+
+   A fast, stable loop around that output leaves room for a gain of about two
+   at most, with no slow node inside it.
+
+Shunt gate from a resistor tap
+   The sense PMOS takes its gate from a tap on the gate resistor instead of
+   its own drain. With the tap at 0.4 of the way up, the gate moves about 1.7
+   times as fast as VOUT above the knee and stays near VSS below it. The
+   sense PMOS is two 0.5 um fingers at L 4, which run at a much higher
+   current density than the old 30/1 diode. The knee then moves 152 mV from
+   ss_cold to ff_hot instead of 255 mV, and only 64 mV from tt to ss_cold. The
+   same device as a single 1 um finger put the knee 80 mV higher. The shunt
+   was halved to five 32/0.3 um fingers so that the unchanged 0.2 pF kick
+   capacitor moves its gate further. The clamp alone, extracted, reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - knee at 100 uA (V)
+        - 1.289
+        - 1.353
+        - 1.201
+      * - VOUT at 1.7 mA (V)
+        - 1.379
+        - 1.436
+        - 1.301
+      * - current at 1.0 V (uA)
+        - 0.052
+        - 0.030
+        - 0.184
+      * - current at 0.8 V (uA)
+        - 0.0048
+        - 0.0015
+        - 0.017
+
+   clamp_hi peaks at 1.461 V at ss_cold on the extracted core (1.509 V
+   before), and on the schematic at 1.414, 1.469 and 1.336 V at tt, ss_cold
+   and ff_hot. The stress figure is unchanged at 1.89 V on the schematic at
+   ss_cold, because the test gates set it. The kick capacitor is charged
+   during the +5 dBm power-up and has not fully discharged by the release at
+   2 us, so a copy of clamp_hi on the schematic with the release at 8 us was
+   also run at ss_cold. VOUT then sat at 1.351 V with TEST asserted, peaked
+   at 1.452 V at the release and settled near 1.39 V. powerup at ff_hot on
+   the extracted core still ends at 0.914 V, and idle reads 2.575 uA at tt
+   with 0.005 uA in the clamp.
+
+Larger kick capacitor
+   A 0.8 pF kick on the 160 um shunt brought the release peak in the stand-in
+   deck down to 1.445 V, but at -7 dBm at ff_hot it held VOUT near 0.8 V for
+   about a microsecond, because the gate then discharges through 2.8 Mohm.
+   powerup still read 0.949 V at the end, only because the gate had discharged
+   by then, and clamp_hi read 1.41 V at ss_cold only because the gate was still
+   charged from power-up when TEST was released. The kick stays at 0.2 pF.
 
 Weak load gate
    The first load gate (12 um NMOS, 4 um PMOS) was 850 ohm at VOUT 1.17 V,

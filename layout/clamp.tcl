@@ -48,8 +48,8 @@ set shunt_x [expr {$shunt_nf * $pitch / 2}]
 set shunt_y [expr {$shunt_w / 2.0}]
 set gate_x [expr {($shunt_nf - 1) * $pitch / 2 + 0.48}]
 
-# gate net row above the shunt, diode, capacitor and resistor positions
-# The diode sits below the VOUT strap so that its gate can be reached on metal4.
+# gate net row above the shunt, sense PMOS, capacitor and resistor positions
+# The sense PMOS sits below the VOUT strap, so that its gates can be reached on metal4.
 set row1 [expr {$shunt_y + 1.9}]
 set row2 [expr {$shunt_y + 2.5}]
 set spine [expr {-$shunt_x - 2.5}]
@@ -103,7 +103,7 @@ rect metal1 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] [ex
 via via1 [expr {$tap - 0.13}] [expr {-$shunt_y - 0.93}] [expr {$tap + 0.13}] [expr {-$shunt_y - 0.67}]
 rect metal2 [expr {$tap - 0.2}] [expr {-$shunt_y - 1.0}] [expr {$tap + 0.2}] -4.6
 
-# diode sources to the n-well ring, ring up to the VOUT strap
+# sense PMOS sources to the n-well ring, ring up to the VOUT strap
 foreach side {-1 1} {
     set x1 [expr {$diode_x + $side * 4.175}]
     set x2 [expr {$diode_x + $side * 4.975}]
@@ -114,12 +114,12 @@ via via1 [expr {$diode_x + 4.79}] [expr {$diode_y + 0.5}] [expr {$diode_x + 5.05
 rect metal2 [expr {$diode_x + 4.7}] [expr {$diode_y + 0.4}] [expr {$diode_x + 5.2}] 4.4
 via via2 [expr {$diode_x + 4.75}] 2.8 [expr {$diode_x + 5.15}] 4.2
 
-# diode drain up to the gate net
+# sense PMOS drain up to the gate net
 rect metal1 [expr {$diode_x - 0.2}] [expr {$diode_y - 0.25}] [expr {$diode_x + 0.2}] [expr {$diode_y + 0.25}]
 via via1 [expr {$diode_x - 0.13}] [expr {$diode_y - 0.13}] [expr {$diode_x + 0.13}] [expr {$diode_y + 0.13}]
 rect metal2 [expr {$diode_x - 0.2}] [expr {$diode_y - 0.2}] [expr {$diode_x + 0.2}] $row2
 
-# diode gates joined, and stacked up to metal4 for the tap
+# sense PMOS gates joined and stacked up to metal4
 set tap_x [expr {$diode_x + 2.0}]
 set tap_y [expr {$diode_y + 0.75}]
 rect metal1 [expr {$diode_x - 4.125}] [expr {$diode_y + 0.455}] [expr {$diode_x + 4.125}] [expr {$diode_y + 0.685}]
@@ -139,7 +139,7 @@ rect metal1 [expr {$res_first - 0.16}] [expr {$res_bottom - 2.05}] [expr {$res_f
 via via1 [expr {$res_first - 0.13}] [expr {$res_bottom - 1.98}] [expr {$res_first + 0.13}] [expr {$res_bottom - 1.72}]
 set res_last [expr {$res_first + 0.83 * ($res_nx - 1)}]
 
-# resistor tap to the diode gates on metal4, clear of the capacitor
+# resistor tap to the sense PMOS gates on metal4, clear of the capacitor
 set strap_x [expr {$res_first + 0.83 * ($res_tap - 0.5)}]
 set strap_y [expr {$res_bottom - 1.7}]
 foreach {x y} [list $tap_x $tap_y $strap_x $strap_y] {
