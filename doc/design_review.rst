@@ -87,8 +87,8 @@ stands on the pending list.
      - A clamp sized for 3 mA with a fast gate overshoots past 2 V and draws
        microamperes at 0.8 V.
      - serious
-     - The clamp is sized for 1.7 mA at 1.70 V at ss_cold, with a small idle
-       current. clamp_hi includes the load dump at TEST release.
+     - The clamp sinks 1.7 mA at 1.44 V at ss_cold (extracted) and draws a
+       few nA at 0.8 V. clamp_hi includes the load dump at TEST release.
      - clamp_hi, vout_max row, idle printing the clamp's current
    * - DR10
      - At +5 dBm a conducting bridge device sees VOUT plus both channel drops,
@@ -241,16 +241,19 @@ Review of the first macro
        falls through one inverter and a parallel pull-down. A native
        pull-down with the NOR's PMOS at L 1 um keeps PGOOD below 0.08 of VOUT
        as VOUT decays to zero, which ended the false falls at 0.01 to 0.26 V.
-       burstend on the schematic core gives PGOOD's fall at 0.684, 0.652 and
-       0.711 V, so fall_level is met and no_low_pgood misses at ss_cold.
+       With faster output mirrors in stage 2 and the tap's MIM trimmed,
+       burstend gives PGOOD's lowest fall at 0.703, 0.690 and 0.719 V on the
+       schematic core (0.694 V at ss_cold on the extracted core), so
+       fall_level and no_low_pgood are met.
      - fall_level and no_low_pgood rows in burstend
    * - RV7
      - The clamp knee was 1.22 V at ff_hot, and nothing read the clamp's
        current at the light-load level.
      - minor
-     - A clamp-alone bench prints the knee and the current at 1.0 V. A diode
-       at L 1 into 2.8 Mohm and a 320/0.3 um shunt give the knee at 1.43 V at
-       tt and 0.53 uA at 1.0 V at ff_hot (extracted).
+     - A clamp-alone bench prints the knee and the current at 1.0 V. A long,
+       narrow sense PMOS whose gate sits on a tap of the 2.8 Mohm resistor
+       drives a 160/0.3 um shunt. The knee is 1.289 V at tt and the clamp
+       draws 0.18 uA at 1.0 V at ff_hot (extracted).
      - clamp bench, light_load_current row in signoff/clamp.toml
    * - RV8
      - The idle drain was read in one latched state only.
@@ -271,9 +274,11 @@ Review of the first macro
        0.66 V on a 1.9 mV/ns fall at tt.
      - serious
      - Hysteresis 30 to 50 mV and a falling delay of at most 20 ns at ss_cold,
-       so that PGOOD falls above 0.69 V. The hysteresis is 32 to 35 mV. The
-       falling delay is about 40 ns at ss_cold, because each further tail
-       unit on VG slows the reference's start-up past 300 ns (RV6).
+       so that PGOOD falls above 0.69 V. The hysteresis is 35 to 40 mV. The
+       comparator falls in about 20 ns at ss_cold, with 6:1 and 7:1 output
+       mirrors in stage 2 rather than more tail current, because each
+       further tail unit on VG slows the reference's start-up past 300 ns
+       (RV6).
      - fall_level and no_low_pgood rows
    * - RV11
      - VOUT into 20 kohm tracks the PMOS threshold (1.012 V at tt, 0.921 V at
@@ -289,9 +294,10 @@ Review of the first macro
        for about half of the seeds.
      - serious
      - The detector is designed for a sigma of at most 24 mV with corner means
-       within 30 mV of 0.80 V. The means are 0.787, 0.805 and 0.803 V, within
-       the aim, and the sigma is 22 to 27 mV, above it at tt and ss_cold, so
-       the row is met with less margin against seed scatter than planned.
+       within 30 mV of 0.80 V. In pgood_th with 30 samples on the schematic
+       the means are 0.791, 0.813 and 0.800 V, within the aim, and the sigma
+       is 23.4, 24.5 and 21.0 mV, just above the aim at ss_cold, so the row
+       is met with a little less margin against seed scatter than planned.
      - pgood_vth
    * - RV13
      - At -12 dB return loss 6.3% is reflected, so a -10 dB row lets ss_cold
@@ -310,9 +316,11 @@ Review of the first macro
      - VOUT at +5 dBm at most 1.50 V at every corner, overshoot and the TEST
        release included, now the project row clamp_level. On the extracted
        core the rectifier alone settles at 1.500 V at ss_cold and looks like
-       about 175 ohm, so the clamp would need about 100 uA at 1.48 V there.
-       Its knee moves about 105 mV from tt to ss_cold, so that puts it over
-       1 uA at 1.0 V at ff_hot. VOUT peaks at 1.509 V at ss_cold and the row
-       is open. The stress row reads 1.861 V against 1.95 V, held by the test
-       gates rather than the bridge.
+       about 175 ohm, so the clamp needs about 100 uA at 1.48 V there while
+       drawing under 1 uA at 1.0 V at ff_hot. A diode-connected sense device
+       moved its knee too far over the corners for both. The sense PMOS now
+       takes its gate from a tap of its resistor, so the shunt gate moves
+       about 1.7 times as fast as VOUT above the knee, and the narrow device
+       moves 152 mV from ss_cold to ff_hot instead of 255 mV. VOUT peaks at
+       1.461 V at ss_cold on the extracted core, and clamp_level is met.
      - clamp_level, vout_max and stress rows in clamp_hi

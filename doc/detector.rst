@@ -299,15 +299,13 @@ the second pass gives the same 772 ns at ff_hot.
 Start-up cases
 --------------
 
-The sweep below was run with the netlist of commit e08df29, before the
-comparator got its present tails, and has not been repeated since. Each
-added tail unit on VG slows the reference by about 8 ns at ss_cold, so the
-100 ns ramp to 0.8 V now settles in 225, 294 and 136 ns (Results). ``make
-refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to 0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
-every corner. Settled is judged against a DC sweep down from 1.85 V to the
-same level, so at 0.5 and 0.6 V the reference is judged against its own
-(starved) operating point there. Times are from the end of the ramp, and a
-negative time means the reference was settled before the ramp ended.
+``make refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to
+0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
+every corner. The table comes from a run of the present netlist. Settled is
+judged against a DC sweep down from 1.85 V to the same level, so at 0.5 and
+0.6 V the reference is judged against its own (starved) operating point
+there. Times are from the end of the ramp, and a negative time means the
+reference was settled or READY was up before the ramp ended.
 
 .. list-table::
    :header-rows: 1
@@ -323,203 +321,182 @@ negative time means the reference was settled before the ramp ended.
      - READY, ff_hot (ns)
    * - 0.8
      - 100 ns
-     - 200
-     - 338
-     - 258
-     - 378
-     - 119
-     - 334
+     - 225
+     - 352
+     - 294
+     - 406
+     - 136
+     - 341
    * - 0.8
      - 300 ns
-     - 155
-     - 277
-     - 211
-     - 334
-     - 36
-     - 202
+     - 179
+     - 301
+     - 253
+     - 363
+     - 57
+     - 232
    * - 0.8
      - 1 us
-     - 2
-     - 33
-     - 89
-     - 163
      - 0
-     - -67
+     - 70
+     - 118
+     - 200
+     - 9
+     - 7 (a)
    * - 0.8
      - 3 us
      - 0
-     - -820
+     - -611
      - 0
-     - -472
+     - -427
      - 0
-     - -1279
+     - -1239
    * - 0.8
      - 10 us
      - 0
-     - -4483
+     - -4262
      - 0
-     - -2894
+     - -2744
      - 0
-     - -5232
+     - -5215
    * - 0.8
      - 40 us
      - 0
-     - -23975
+     - -23860
      - 0
-     - -15103
+     - -15073
      - 0
-     - -22627
+     - -22613
    * - 0.5
      - 100 ns
-     - 712
-     - 694 (a)
-     - 1664
-     - 1456 (a)
-     - 318
-     - 362
-   * - 0.5
-     - 10 us
-     - 0
-     - -2433
-     - 98
-     - 754
-     - 0
-     - -2679
-   * - 0.6
-     - 100 ns
-     - 325
-     - 467
-     - 612
-     - 713
-     - 207
-     - 323
-   * - 0.6
-     - 10 us
-     - 0
-     - -3309
-     - 0
-     - -920
-     - 0
-     - -3809
-   * - 0.7
-     - 100 ns
-     - 226
-     - 370
-     - 350
-     - 475
-     - 112
-     - 313
-   * - 0.7
-     - 10 us
-     - 0
-     - -3956
-     - 0
-     - -2041
-     - 0
-     - -4621
-   * - 1.0
-     - 100 ns
-     - 373
-     - 483
-     - 455
-     - 504
-     - 248
-     - 403
-   * - 1.0
-     - 10 us
-     - 0
-     - -5281
-     - 0
-     - -4142
-     - 0
-     - -6091
-   * - 1.2
-     - 100 ns
-     - 408
-     - 784
-     - 490
-     - 775
-     - 283
-     - 462
-   * - 1.2
-     - 10 us
-     - 0
-     - -5857
-     - 0
-     - -5208
-     - 0
-     - -6668
-   * - 1.5
-     - 100 ns
-     - 444
-     - 953
-     - 530
-     - 985
-     - 303
-     - 603
-   * - 1.5
-     - 10 us
-     - 0
-     - -6478
-     - 0
-     - -6031
-     - 0
-     - -7250
-   * - 1.8
-     - 100 ns
-     - 470
-     - 1083
-     - 566
-     - 1121
-     - 318
-     - 794
-   * - 1.8
-     - 10 us
-     - 0
-     - -6926
-     - 0
-     - -6566
-     - 0
-     - -7642
-
-(a) READY rose while the branch current was still more than 5% away from its
-settled value.
-
-The reference leaves its zero state in every case. On ramps to 0.8 V it
-settles within 300 ns at every corner. On 100 ns ramps to other levels it
-takes longer, up to 566 ns at 1.8 V (ss_cold), and at 0.5 V it takes 712 ns
-(tt) and 1664 ns (ss_cold).
-
-The 0.5 V cases were run again with the present netlist (refstart with
-vend = 0.5). READY rises and the reference settles at every corner, but
-slowly, and on the 100 ns ramp at tt READY again rises before the branch
-current is inside 5%.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 14 14 14 14 14 14
-
-   * - Ramp to 0.5 V
-     - Settled, tt (ns)
-     - READY, tt (ns)
-     - Settled, ss_cold (ns)
-     - READY, ss_cold (ns)
-     - Settled, ff_hot (ns)
-     - READY, ff_hot (ns)
-   * - 100 ns
-     - 841
+     - 840
      - 755 (a)
      - 1833
      - 2282
      - 388
      - 400
-   * - 10 us
+   * - 0.5
+     - 10 us
      - 0
      - -2147
      - 248
      - 937
      - 0
      - -2664
+   * - 0.6
+     - 100 ns
+     - 485
+     - 506
+     - 685
+     - 763
+     - 277
+     - 351
+   * - 0.6
+     - 10 us
+     - 0
+     - -3023
+     - 0
+     - -791
+     - 0
+     - -3794
+   * - 0.7
+     - 100 ns
+     - 259
+     - 401
+     - 398
+     - 512
+     - 189
+     - 331
+   * - 0.7
+     - 10 us
+     - 0
+     - -3714
+     - 0
+     - -1902
+     - 0
+     - -4605
+   * - 1.0
+     - 100 ns
+     - 406
+     - 494
+     - 502
+     - 517
+     - 277
+     - 422
+   * - 1.0
+     - 10 us
+     - 0
+     - -5093
+     - 0
+     - -3955
+     - 0
+     - -6073
+   * - 1.2
+     - 100 ns
+     - 434
+     - 792
+     - 530
+     - 780
+     - 303
+     - 494
+   * - 1.2
+     - 10 us
+     - 0
+     - -5694
+     - 0
+     - -4818
+     - 0
+     - -6648
+   * - 1.5
+     - 100 ns
+     - 467
+     - 969
+     - 562
+     - 994
+     - 321
+     - 661
+   * - 1.5
+     - 10 us
+     - 0
+     - -6326
+     - 0
+     - -5927
+     - 0
+     - -7227
+   * - 1.8
+     - 100 ns
+     - 489
+     - 1100
+     - 593
+     - 1136
+     - 333
+     - 867
+   * - 1.8
+     - 10 us
+     - 0
+     - -6772
+     - 0
+     - -6510
+     - 0
+     - -7616
+
+(a) READY rose while the branch current or VREF was still more than 5% away
+from its settled value.
+
+The reference leaves its zero state in every case. On ramps to 0.8 V it
+settles within 300 ns at every corner, the ref_startup row. On 100 ns ramps
+to higher levels it takes longer, up to 593 ns at 1.8 V (ss_cold). At 0.5 V it takes 840 ns (tt)
+and 1833 ns (ss_cold). READY comes early in two cases: on the 100 ns ramp to
+0.5 V at tt, and on the 1 us ramp to 0.8 V at ff_hot, where it leads the
+settled reference by 2 ns. Both stand on the pending list. The ready_settled
+row holds READY to a settled reference on the 100 ns and 10 us ramps to
+0.8 V.
+
+The same bench at the crossings (doc/crossings.rst) settles in 358 ns at
+ff_cold and 548 ns at ss_rclow, with READY 20 and 105 ns early. At
+ss_rclow the branch current barely moves for the first 150 ns after the
+ramp, overshoots its settled value by about half, and then recovers from an
+undershoot of about 12% over some 300 ns.
 
 Open points
 -----------

@@ -88,7 +88,10 @@ clamp_hi barely loads the clamp
    With no clamp at all clamp_hi reads 1.414, 1.491 and 1.325 V, because the
    rectifier through the 2 kohm match holds VOUT near 1.48 V at ss_cold with
    only about 20 uA in the clamp. The bound at ss_cold is therefore set by the
-   rectifier, with about 10 mV to spare whatever the clamp does.
+   rectifier, with about 10 mV to spare whatever the clamp does. This did not
+   hold for long. With the first extracted core, and later on the schematic
+   with the same clamp (1.554 V at ss_cold), VOUT went over 1.50 V, as the
+   entries below record.
 
 clamp_hi at ss_cold is the rectifier's settled level
    The 1.51 V peak at ss_cold on the extracted core is neither the power-up
@@ -537,3 +540,12 @@ Gated current source for the falling edge
    than the rectifier. It missed the TAP lead left by the fast rise and put
    the lowest fall at the wrong burst. A Norton source of 1.356 V behind
    5 kohm reproduced burstend's five falls at ss_cold within 2 mV.
+
+Slow reference at the cold crossings
+   At ff_cold and ss_rclow (0 C with low resistors) refstart settled 358 and
+   548 ns after a 100 ns ramp, against 300 ns, and READY rose 20 and 105 ns
+   before the reference was settled. The sign-off corners pair cold with high
+   resistors and did not show it. At ss_rclow the branch current barely moves
+   for 150 ns after the ramp, overshoots by about half, and then recovers from
+   an undershoot of about 12% over some 300 ns. Not fixed, the kick trials
+   above did not shorten it. The case is on the pending list.

@@ -21,40 +21,41 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME (SIGNOFF OPEN, 17 of 22 spec items passed, every miss on the pending list). pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME (SIGNOFF OPEN, 20 of 23 spec items passed, every miss on the pending list). pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
 | PCE at -7 dBm into 2 kohm (%) | at least 30 | 36.3 | 30.5 | 39.2 | extracted core | met |
 | PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 562 | 652 | 439 | extracted core, detector schematic | met |
-| PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.709 to 0.864 | 0.725 to 0.885 | 0.736 to 0.870 | schematic | met |
-| Idle drain at 0.8 V (uA) | at most 3 | 2.59 | | | extracted core, detector schematic | met |
-| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.43 | 1.51 | 1.33 | extracted core | met |
+| PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.720 to 0.861 | 0.740 to 0.887 | 0.737 to 0.863 | schematic | met |
+| Idle drain at 0.8 V (uA) | at most 3 | 2.68 | | | extracted core, detector schematic | met |
+| VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.40 | 1.46 | 1.31 | extracted core | met |
 | Well error on the test bus (mV) | at most 50 | 1.7 | 3.7 | 7.5 | extracted core | met |
 | VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.91 | extracted core | met |
-| Reference settling, 100 ns ramp (ns) | at most 300 | 224 | 293 | 136 | schematic | met |
+| Reference settling, 100 ns ramp (ns) | at most 300 | 225 | 294 | 136 | schematic | met |
 | Reference settling, 10 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | met |
-| Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 | schematic | met |
+| Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 |
+| READY before a settled reference, 100 ns and 10 us ramps | none | none | none | none | schematic | met | schematic | met |
 | Model against transistor PCE (points) | at most 3 | | | | | open, model not built |
 | Return loss at -7 dBm (dB) | at most -20 | -25.5 | | | extracted core | met |
 | VOUT settled into 20 kohm, light load (V) | at least 0.95 | 1.01 | 1.08 | 0.914 | extracted core | open |
 | Bridge junction forward bias at -7 dBm (V) | at most 0.3 | 0.21 | 0.28 | 0.23 | extracted core | met |
 | Bridge junction forward bias at +5 dBm (V) | at most 0.3 | 0.08 | 0.10 | 0.06 | extracted core | met |
-| VOUT at +5 dBm, clamp budget (V) | at most 1.50 | 1.429 | 1.509 | 1.330 | extracted core | open |
+| VOUT at +5 dBm, clamp budget (V) | at most 1.50 | 1.399 | 1.461 | 1.314 | extracted core | met |
 | Largest device voltage at +5 dBm (V) | at most 1.95 | 1.84 | 1.86 | 1.85 | extracted core | met |
-| PGOOD delay at +5 dBm (ns) | at most 1000 | 869 | 920 | 732 | extracted core, detector schematic | met |
-| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | 0.685 | 0.657 | 0.711 | extracted core, detector schematic | met |
-| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | 0.685 | 0.657 | 0.711 | extracted core, detector schematic | open |
-| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 0.805 | 0.865 | 0.62 | schematic | open |
+| PGOOD delay at +5 dBm (ns) | at most 1000 | 860 | 903 | 730 | extracted core, detector schematic | met |
+| VOUT at PGOOD's fall after a burst (V) | at least 0.6 | 0.703 | 0.694 | 0.720 | extracted core, detector schematic | met |
+| Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | 0.703 | 0.694 | 0.720 | extracted core, detector schematic | met |
+| Lowest VOUT for the detector within 5% (V) | at most 0.6 | 0.800 | 0.855 | 0.62 | schematic | open |
 | TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.001 | 0.003 | 0.014 | extracted core | met |
 | PCE at tt, stretch (%) | at least 45 | 36.3 | | | extracted core | unmet, gates nothing |
 | PCE gain over tied wells, stretch (points) | at least 3 | -0.99 | | | extracted core | unmet, gates nothing |
 
-The detector's second pass holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um), so the false falls at 0.01 to 0.26 V that burstend used to read are gone. Its falling delay is still about 40 ns at ss_cold against a 20 ns budget, so PGOOD falls at 0.657 V there and no_low_pgood is open. A faster comparator needs more tail current on VG, and each tail unit slows the reference's start-up, which is already at 293 ns of its 300 at ss_cold. The headroom row misses because the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns (doc/detector.rst and doc/failures.rst).
+The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.694 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). The faster mirrors draw about 1.5 uA more while the tap sits within a few mV of VREF, which the idle row sees only on the nominal part, and the pending list says so.
 
-The clamp budget of 1.50 V at +5 dBm is now the project row clamp_level. At ss_cold the extracted rectifier by itself settles at 1.500 V and is stiff (about 175 ohm), so the clamp would have to draw about 100 uA at 1.48 V there. The knee of a MOS-threshold clamp moves about 105 mV from tt to ss_cold, and a knee that low would draw over 1 uA at 1.0 V at ff_hot. The redrawn clamp (diode into 2.8 Mohm, shunt 320/0.3 um in ten fingers) brings ss_cold to 1.509 V and the ff_hot current at 1.0 V to 0.53 uA.
+The clamp budget of 1.50 V at +5 dBm is the project row clamp_level. At ss_cold the extracted rectifier by itself settles at 1.500 V and is stiff (about 175 ohm), so the clamp has to draw about 100 uA at 1.48 V there and under 1 uA at 1.0 V at ff_hot. A diode-connected sense device moved its knee too far over the corners for both. The sense PMOS (1/4 um in two fingers) now takes its gate from a tap of its 2.8 Mohm resistor, so the shunt gate (160/0.3 um) moves about 1.7 times as fast as VOUT above the knee. VOUT at +5 dBm peaks at 1.461 V at ss_cold, and the clamp draws 0.18 uA at 1.0 V at ff_hot. The knee at 100 uA is 1.29 V at tt, below the 1.45 V the architecture's budget named, because the two bounds above are what the bridge needs.
 
-The bridge was re-sized for PCE at ss_cold and the light-load level at ff_hot together (doc/bridge_sizing.rst). No size reaches both 33% at ss_cold on the schematic and 0.95 V into 20 kohm at ff_hot within the 0.3 V junction row, so the bridge is drawn at 160 um PMOS and 24 um NMOS with a 12:1 n-well switch pair, the best PCE at ss_cold with the junction row met. Drawing added about 24 fF to the core's capacitance at the pins (185 to 209 fF), which costs about a point at ss_cold through the board, so PCE there is 30.5% extracted against 31.5% on the schematic. The board match was set again on the extracted core at tt (`make match`, RL -25.5 dB at tt) and is held at every corner.
+The bridge was re-sized for PCE at ss_cold and the light-load level at ff_hot together (doc/bridge_sizing.rst). No size reaches both 33% at ss_cold on the schematic and 0.95 V into 20 kohm at ff_hot within the 0.3 V junction row, so the bridge is drawn at 160 um PMOS and 24 um NMOS with a 12:1 n-well switch pair, the best PCE at ss_cold with the junction row met. Drawing added about 24 fF to the core's capacitance at the pins (185 to 209 fF), which costs about a point at ss_cold through the board, so PCE there is 30.5% extracted against 31.5% on the schematic. The board match was set again on the extracted core at tt (`make match`, RL -25.5 dB at tt) and is held at every corner. A run with the current of every block's VOUT lead recorded (powerup at ff_hot, extracted core) shows where the light-load charge goes. The bridge hands back about three quarters of the 200 uA it delivers, through reverse conduction and the displacement current of its gate overlap, and the detector's 4.1 uA is the largest of the macro's own loads, worth about 14 mV of VOUT (doc/bridge_sizing.rst).
 
 The four drawn blocks each have a configuration of their own (signoff/bridge.toml, wellsw.toml, clamp.toml, testgate.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction. All four ended SIGNOFF PASS in this landing's `.ci/run`, which gave the figures below.
 
@@ -62,7 +63,7 @@ The four drawn blocks each have a configuration of their own (signoff/bridge.tom
 |---|---|---|---|---|---|
 | bridge | RF node above VOUT at 200 uA through one PMOS, VOUT at 0.4 V (mV), rc extraction | at most 422 (1.10 times the schematic's worst) | 303 | 385 | 187 |
 | wellsw | well against its intended terminal in the test mode's forced states (mV) | at most 30 | 0.29 | 1.88 | 7.48 |
-| clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.074 | 0.046 | 0.53 |
+| clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.052 | 0.030 | 0.18 |
 | testgate | TB line against the node it reads, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.001 |
 
 Two faults are planted in signoff/wellsw.toml. In the layout script, the n-well taps of the switch n-wells are dropped onto VOUT, and lvs catches it. The well-switch slip puts the node-side n-well switches' gates on their own bridge node in the schematic and the layout alike, so LVS still matches. ws_track catches it at about 0.7 V, and test_wells on the whole macro reads the same error in a scratch run.
@@ -75,7 +76,7 @@ Two faults are planted in signoff/wellsw.toml. In the layout script, the n-well 
 
 The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two waveform plots are made by `make plots` (doc/plots.py) from tt runs of pce and powerup on the extracted core of this landing.
 
-Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings`. At the last landing every row held there, and PCE at ss with low passives read 30.00%, the thinnest margin found (doc/crossings.rst). The crossings were not run again for the redrawn clamp or the detector's second pass.
+Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings` on the netlists of this landing (doc/crossings.rst). At ff_cold and ss_rclow (0 C with low resistors) the reference takes 358 and 548 ns to settle against 300 ns, and READY rises before it has settled. That case is on the pending list. PCE at ss with low passives reads 30.01%, the thinnest margin found. `make refstart-sweep` shows the reference starting on every ramp from 100 ns to 40 us and at every held level from 0.5 to 1.8 V, with READY early in two cases that are listed too.
 
 The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on a clean clone took 25.5 minutes on 8 cores (whole-macro configuration 24 minutes), and 21.5 minutes (20) in a second clean clone with the locked limits beside it, where lock passed in every configuration and every figure was the same.
 
