@@ -4,7 +4,7 @@
 * gate drive
 * The sense PMOS takes its gate from a tap 0.4 of the way up the resistor, so GATE moves about
 * 1.7 times as fast as VOUT above the knee and sits near VSS below it.
-* Two 0.5 um fingers at L 4 run at a high current density, where the knee moves 130 mV from
+* Two 0.5 um fingers at L 4 run at a high current density, where the knee moves about 150 mV from
 * ss_cold to ff_hot against 255 mV for the old 30/1 diode.
 xd GATE TAP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 * 2.8 Mohm in all, 1.7 above the tap and 1.1 below, so the branch draws about 80 nA at

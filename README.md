@@ -78,7 +78,7 @@ The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two wave
 
 Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings` on the netlists of this landing (doc/crossings.rst). At ff_cold and ss_rclow (0 C with low resistors) the reference takes 358 and 548 ns to settle against 300 ns, and READY rises before it has settled. That case is on the pending list. PCE at ss with low passives reads 30.01%, the thinnest margin found. `make refstart-sweep` shows the reference starting on every ramp from 100 ns to 40 us and at every held level from 0.5 to 1.8 V, with READY early in two cases that are listed too.
 
-The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on a clean clone took 25.5 minutes on 8 cores (whole-macro configuration 24 minutes), and 21.5 minutes (20) in a second clean clone with the locked limits beside it, where lock passed in every configuration and every figure was the same.
+The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on a clean clone of this landing, with the locked limits beside it and an empty HOME, took about 25 minutes on 8 cores (whole-macro configuration 24 minutes), and lock passed in every configuration. A run of the whole-macro configuration in the working tree just before gave every figure the same.
 
 ## Using it
 
