@@ -148,12 +148,10 @@ without mismatch.
 
 Three rows break at the crossings, and each stands on the pending list.
 
-- The reference is slow at the two cold crossings with low resistors. At
-  ss_rclow the branch current barely moves for 150 ns after the ramp,
-  overshoots by about half and recovers from an undershoot over some 300 ns,
-  and READY rises before it has settled (doc/detector.rst). The kick trials of
-  the third detector pass did not shorten this, so the case is listed as
-  crossing-ref-startup.
+- The reference is slow at the two cold crossings with low resistors, and
+  READY rises before it has settled. The design failures follow the
+  waveform at ss_rclow. The kick trials of the third detector pass did not
+  shorten it, so the case is listed as crossing-ref-startup.
 - refmin misses at every crossing, as it does at the sign-off corners
   (detector_headroom).
 - VOUT into 20 kohm is 0.911 V at ff_rchigh, as at ff_hot (light_load).

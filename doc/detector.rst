@@ -68,8 +68,8 @@ plus 0.27 Mohm below it, about 0.17 uA at 0.8 V. While PGOOD is low the bottom
 0.27 Mohm is shorted, which raises the rising threshold. VREF (2.17 + 2.35)/2.35
 is 0.77 V, and the comparator's output mirrors (below) add about 16 mV, so the
 rising threshold is 0.785 V at tt without mismatch. It is kept well below
-0.8 V on purpose. With the threshold at 0.799 V the idle bench's 0.8 V sat at
-the trip point, CMP stayed at mid-supply and the macro drew 3.64 uA.
+the idle bench's 0.8 V, because a comparator held at its trip point draws
+about 1 uA more (design failures, third pass).
 
 The divider's poly capacitance to the substrate makes TAP trail a falling VOUT.
 With a 5 x 5 um MIM from VOUT to TAP, PGOOD did not fall at all at tt and
@@ -294,7 +294,10 @@ ss_cold (see Open points).
      - 3 at tt, idle
 
 The +5 dBm figures did not move with the comparator. The committed netlist of
-the second pass gives the same 772 ns at ff_hot.
+the second pass gives the same 772 ns at ff_hot. The whole-macro rows above
+were run with the clamp of the second pass. With the present clamp, the
+sign-off run of this landing (README) reads PGOOD at +5 dBm at 860, 903 and
+730 ns and a macro drain of 2.68 uA at 0.8 V, on the extracted core.
 
 Start-up cases
 --------------
@@ -492,11 +495,9 @@ settled reference by 2 ns. Both stand on the pending list. The ready_settled
 row holds READY to a settled reference on the 100 ns and 10 us ramps to
 0.8 V.
 
-The same bench at the crossings (doc/crossings.rst) settles in 358 ns at
-ff_cold and 548 ns at ss_rclow, with READY 20 and 105 ns early. At
-ss_rclow the branch current barely moves for the first 150 ns after the
-ramp, overshoots its settled value by about half, and then recovers from an
-undershoot of about 12% over some 300 ns.
+The same bench at the cold crossings with low resistors settles too slowly
+and READY comes early (doc/crossings.rst, and the design failures for the
+waveform).
 
 Open points
 -----------
