@@ -549,3 +549,30 @@ Slow reference at the cold crossings
    for 150 ns after the ramp, overshoots by about half, and then recovers from
    an undershoot of about 12% over some 300 ns. Not fixed, the kick trials
    above did not shorten it. The case is on the pending list.
+
+Efficiency model
+----------------
+
+Core table caught with the bridge latched
+   The first core table held VOUT at each level for a whole run and stepped
+   the pin amplitude up from 0.3 V. At 1.0 V held and weak drive the bridge
+   started latched, one node at VOUT and the other at VSS, and the table read
+   a negative conductance and about 200 uA flowing back out of VOUT at 1.0 to
+   1.1 V of drive. The model then found no settled point into 20 kohm at
+   -7 dBm. The store never sees that state while it charges, so each core run
+   now holds one amplitude and steps VOUT up from 0, and the model gives
+   1.04 V into 20 kohm at tt against 1.01 V from powerup.
+
+Output current read with its sign flipped
+   The first core deck took the held source's branch current negated, so the
+   table's current fell as the drive rose. The table's own check refused it
+   ("is its sign flipped?") before any figure was printed, and the deck now
+   takes the branch current as it is.
+
+-15 dBm run not settled in 1.2 us
+   At -15 dBm the crest stays under the PMOS threshold, VOUT is only about
+   15 mV, and power.py refused the pce record as unsettled (16.0 mV then
+   15.2 mV over the last 200 ns). A 5 us run showed VOUT rising to 19 mV and
+   then falling to 12.52 mV, where it holds from about 2.5 us, as the wells
+   discharge. The model bench runs that power to 3 us and keeps the 1.2 us
+   run at every other power.
