@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(wildcard layout/*.tcl)
 
-.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim refstart-sweep plots layout-plot clean
+.PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim refstart-sweep bulkgain-sweep plots datasheet-plots layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -68,6 +68,13 @@ refstart-sweep:
 	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
 	  --at tramp=100n,10u --at vend=0.5,0.6,0.7,1.0,1.2,1.5,1.8 --out build/signoff/refstart-levels
 
+# bulkgain from -15 to +5 dBm at tt, each bridge through its own match set at -7 dBm and held over power;
+# not part of CI (30 to 60 minutes on two cores); a power without figures is shown in the table and fails the target
+bulkgain-sweep: setup layout
+	-signoff sim signoff/gisbulkrect.toml bulkgain --corner tt --at pin_dbm=-15,-12,-9,-7,-5,-3,0,3,5 -j 2 \
+	  --out build/bulkgain-sweep
+	$(PYTHON) model/bulkgain_sweep.py build/bulkgain-sweep
+
 # board match, set once at tt and held at every corner
 match: setup
 	$(PYTHON) model/match.py
@@ -85,6 +92,14 @@ plots: setup
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 	signoff sim signoff/gisbulkrect.toml powerup --corner tt
 	$(PYTHON) doc/plots.py
+
+# datasheet curves: the model bench at every corner (three runs at once each), pgood_th's 30 samples,
+# then doc/datasheet_*.png; model_pce is held at tt only, so a gap past it elsewhere does not stop the plots
+datasheet-plots: setup layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	-MODEL_JOBS=3 signoff sim signoff/gisbulkrect.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
+	-signoff sim signoff/gisbulkrect.toml pgood_th --corner tt,ss_cold,ff_hot -j 6 --out build/datasheet/pgood_th
+	$(PYTHON) doc/datasheet_plots.py
 
 # doc/layout.png from the drawn blocks, through the GDS that Magic writes
 layout-plot: layout

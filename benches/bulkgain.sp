@@ -33,7 +33,22 @@ cpgt PGOODT 0 50f
 
 .control
 save vs vport vpinp#branch vpinn#branch RFP RFN VOUT vst vportt vpinpt#branch vpinnt#branch RFPT RFNT VOUTT
+save RFPB RFNB xdut.pwp xdut.pwn xdut.nwp xdut.nwn RFPBT RFNBT
 tran 5p 1200n 1000n 20p uic
+
+* bridge junctions over the settled window (the run keeps 1000 to 1200 ns), before vout is reused below
+* macro, as in pce: p-well over its drain or VSS, drain or VOUT over its n-well
+let fwd_p = max(vecmax(xdut.pwp - rfpb), vecmax(xdut.pwn - rfnb))
+let fwd_s = max(vecmax(xdut.pwp), vecmax(xdut.pwn))
+let fwd_np = max(vecmax(rfpb - xdut.nwp), vecmax(rfnb - xdut.nwn))
+let fwd_ns = max(vecmax(vout - xdut.nwp), vecmax(vout - xdut.nwn))
+let vfwd = max(max(fwd_p, fwd_s), max(fwd_np, fwd_ns))
+* tied bridge: p-wells on VSS and n-wells on VOUTT, so a bridge node below VSS or above VOUTT
+let fwdt_p = max(-vecmin(rfpbt), -vecmin(rfnbt))
+let fwdt_n = max(vecmax(rfpbt - voutt), vecmax(rfnbt - voutt))
+let vfwdt = max(fwdt_p, fwdt_n)
+echo "vfwd_max_v = $&vfwd"
+echo "vfwd_tied_max_v = $&vfwdt"
 
 * settled records for model/power.py and model/match.py
 set wr_singlescale

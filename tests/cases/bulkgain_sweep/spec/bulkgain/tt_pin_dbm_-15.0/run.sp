@@ -1,0 +1,7 @@
+* run at tt
+.subckt board ENV P N VS VPORT params: pin_dbm=-7
+.ends board
+.param pin_dbm=-7 rload=2k
+.param vdd=1.8
+.param pin_dbm=-15.0
+.end
