@@ -14,7 +14,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # main job: PCE at -7 dBm at the typical corner, drawn blocks from their extraction
-pce: setup
+pce: setup layout
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 
 # every test CI runs
@@ -47,7 +47,7 @@ pending:
 # each block's shortest bench once at the crossings the sign-off corners miss, four benches at a time
 CROSSINGS := ss_hot ff_cold ss_rclow ff_rchigh
 CROSS_BENCHES := pce testmode tgread clamp refstart refmin pgood_th powerup
-crossings:
+crossings: layout
 	@mkdir -p build
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
 	  'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner --samples 0 2>&1 | grep -v "^Not a sign-off"; done >build/crossings.BENCH.txt'
@@ -56,13 +56,13 @@ crossings:
 # one bench at one corner while designing: make sim BENCH=powerup CORNER=ss_cold
 BENCH ?= pce
 CORNER ?= tt
-sim:
+sim: layout
 	signoff sim signoff/gisbulkrect.toml $(BENCH) --corner $(CORNER)
 
 # reference start-up on ramps of 100 ns to 40 us and at held levels of 0.5 to 1.8 V, every corner;
 # not part of CI, prints one line per case; a case over the ref_startup limit does not stop the second run
 STARTUP_CORNERS := tt,ss_cold,ff_hot
-refstart-sweep:
+refstart-sweep: layout
 	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
 	  --at tramp=100n,300n,1u,3u,10u,40u --out build/signoff/refstart-ramps
 	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
@@ -76,29 +76,30 @@ bulkgain-sweep: setup layout
 	$(PYTHON) model/bulkgain_sweep.py build/bulkgain-sweep
 
 # board match, set once at tt and held at every corner
-match: setup
+match: setup layout
 	$(PYTHON) model/match.py
 
-match-tied: setup
+match-tied: setup layout
 	$(PYTHON) model/match.py --tied
 
 # bridge and n-well switch sizes, each with its own match (about 10 minutes a size on one core)
-bridge-sweep: setup
+bridge-sweep: setup layout
 	$(PYTHON) model/bridge_sweep.py
 
 # README plots from fresh tt runs of pce and powerup
-plots: setup
+plots: setup layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 	signoff sim signoff/gisbulkrect.toml powerup --corner tt
 	$(PYTHON) doc/plots.py
 
-# datasheet curves: the model bench at every corner (three runs at once each), pgood_th's 30 samples,
+# datasheet curves: the model bench at every corner (three runs at once each), pgood_th's 30 samples, powerup,
 # then doc/datasheet_*.png; model_pce is held at tt only, so a gap past it elsewhere does not stop the plots
 datasheet-plots: setup layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	-MODEL_JOBS=3 signoff sim signoff/gisbulkrect.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
 	-signoff sim signoff/gisbulkrect.toml pgood_th --corner tt,ss_cold,ff_hot -j 6 --out build/datasheet/pgood_th
+	-signoff sim signoff/gisbulkrect.toml powerup --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/powerup
 	$(PYTHON) doc/datasheet_plots.py
 
 # doc/layout.png from the drawn blocks, through the GDS that Magic writes

@@ -94,7 +94,7 @@ stands on the pending list.
      - At +5 dBm a conducting bridge device sees VOUT plus both channel drops,
        above the kit's 1.95 V model range.
      - serious
-     - A row holds the largest |VGS|, |VGD| and |VDS| of every device at 1.95 V.
+     - A row holds the largest ``|VGS|``, ``|VGD|`` and ``|VDS|`` of every device at 1.95 V.
      - stress row in clamp_hi
    * - DR11
      - After a burst VOUT falls from the falling threshold to 0.6 V in under
@@ -115,9 +115,13 @@ stands on the pending list.
    * - DR13
      - The model bench's seven powers in series take about 25 minutes.
      - minor
-     - The model runs at most four simulations at once. It comes with the
-       model, which is not built yet.
-     - not built yet
+     - The model bench runs at most four simulations at once: the seven
+       whole-macro pce runs (the -15 dBm one to 3 us, because it settles
+       slowly), 16 core runs, the shunt and delay runs and 12 threshold
+       samples. It takes about 70 CPU minutes, so it is the longest bench and
+       its time is over the 10 minutes the plan allowed. The CI time is
+       recorded in the README.
+     - model bench, CI time in the README
    * - DR14
      - PCE from the deck's source amplitude never exercises the source-power
        code.
@@ -196,9 +200,10 @@ Review of the first macro
      - serious
      - No circuit fix at -7 dBm with the specification's devices. The sizing
        sweep shows the same effect from the other side: an n-well held nearer
-       the crest costs 3 points at ss_cold. The bulk gain against input power
-       is a make target that comes with the model.
-     - bulkgain at tt, bulk-gain sweep (pending)
+       the crest costs 3 points at ss_cold. ``make bulkgain-sweep`` gives the
+       gain and both bridges' junction forward bias from -15 to +5 dBm, and
+       the datasheet shows where the technique pays.
+     - bulkgain at tt, bulk-gain sweep (doc/bulkgain.rst)
    * - RV3
      - VOUT settled at -7 dBm into 20 kohm was 0.921 V at ff_hot, the highest
        rising threshold the specification allows, so a detector at its upper
@@ -324,3 +329,31 @@ Review of the first macro
        moves 152 mV from ss_cold to ff_hot instead of 255 mV. VOUT peaks at
        1.461 V at ss_cold on the extracted core, and clamp_level is met.
      - clamp_level, vout_max and stress rows in clamp_hi
+
+Planted faults
+--------------
+
+Each fault is a slip a designer could make, planted by signoff in a copy of the
+project, and the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - wellsw_nwell_tie_vout
+     - The n-well taps of the switch n-wells dropped onto VOUT in the layout
+     - lvs in signoff/wellsw.toml
+   * - wellsw_gate_on_node
+     - The node-side n-well switches' gates on their own bridge node, in the
+       schematic and the layout alike
+     - ws_track in signoff/wellsw.toml
+   * - bridge_pmos_gate_on_drain
+     - The RFNB half's PMOS gate on its own drain instead of RFPB, in the
+       schematic and the layout alike, so that PMOS is diode-connected. The
+       model's core table is taken from the same extraction, so the model's
+       PCE at -7 dBm moves from 37.7% to 18.7% at tt (model bench run on the
+       faulted copy)
+     - pce in signoff/gisbulkrect.toml (13.5% at tt and 8.2% at ss_cold on
+       the faulted copy)

@@ -572,7 +572,20 @@ Output current read with its sign flipped
 -15 dBm run not settled in 1.2 us
    At -15 dBm the crest stays under the PMOS threshold, VOUT is only about
    15 mV, and power.py refused the pce record as unsettled (16.0 mV then
-   15.2 mV over the last 200 ns). A 5 us run showed VOUT rising to 19 mV and
+   15.2 mV over the last 200 ns). A 5 us run (50 ps largest step) showed VOUT rising to 19 mV and
    then falling to 12.52 mV, where it holds from about 2.5 us, as the wells
    discharge. The model bench runs that power to 3 us and keeps the 1.2 us
    run at every other power.
+
+Sign check refused a slipped bridge
+   The core table first refused any VOUT level whose current fell from the
+   lowest to the highest amplitude, as a flipped sign. The planted bridge slip
+   (one PMOS diode-connected) conducts back out of VOUT at high VOUT and
+   strong drive, so the model bench stopped on the faulted copy instead of
+   giving a figure. The check now reads only the lowest VOUT level, where any
+   bridge charges the store harder the harder it is driven. On the faulted
+   copy the model then reads 18.7% at -7 dBm at tt (13.5% from the
+   transistors, 37.7% from the model on the clean macro). The -15 dBm
+   transistor run of the faulted copy was still moving at 3 us (0.93 mV,
+   0.7% over the window), so that copy's gap has no figure.
+

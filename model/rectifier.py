@@ -113,9 +113,10 @@ class Core:
             axis = getattr(self, name)
             if len(axis) < 2 or np.any(np.diff(axis) <= 0):
                 raise ModelError(f"core axis {name} must rise and hold two points or more")
-        # A bridge delivers more current the harder it is driven. A table that falls
-        # at the top amplitude has the current's sign flipped.
-        if np.any(self.iout[:, -1] <= self.iout[:, 0]):
+        # Into a discharged store any bridge delivers more current the harder it is
+        # driven, so a lowest-VOUT row that falls has the current's sign flipped.
+        # Higher rows may fall, where a slipped bridge conducts back out of VOUT.
+        if self.iout[0, -1] <= self.iout[0, 0]:
             raise ModelError("core output current falls with drive: is its sign flipped?")
 
     def at(self, amp, vout):

@@ -34,9 +34,9 @@ Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME 
 | VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.91 | extracted core | met |
 | Reference settling, 100 ns ramp (ns) | at most 300 | 225 | 294 | 136 | schematic | met |
 | Reference settling, 10 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | met |
-| Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 |
-| READY before a settled reference, 100 ns and 10 us ramps | none | none | none | none | schematic | met | schematic | met |
-| Model against transistor PCE (points) | at most 3 | | | | | open, model not built |
+| Reference loop gain | at most 0.8 | 0.41 | 0.42 | 0.35 | schematic | met |
+| READY before a settled reference, 100 ns and 10 us ramps | none | none | none | none | schematic | met |
+| Model against transistor PCE, -15 to 0 dBm (points) | at most 3 | 1.52 | | | model against extracted core | met |
 | Return loss at -7 dBm (dB) | at most -20 | -25.5 | | | extracted core | met |
 | VOUT settled into 20 kohm, light load (V) | at least 0.95 | 1.01 | 1.08 | 0.914 | extracted core | open |
 | Bridge junction forward bias at -7 dBm (V) | at most 0.3 | 0.21 | 0.28 | 0.23 | extracted core | met |
@@ -50,6 +50,8 @@ Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME 
 | TB_VOUT against VOUT at -7 dBm, TEST high (mV) | at most 5 | 0.001 | 0.003 | 0.014 | extracted core | met |
 | PCE at tt, stretch (%) | at least 45 | 36.3 | | | extracted core | unmet, gates nothing |
 | PCE gain over tied wells, stretch (points) | at least 3 | -0.99 | | | extracted core | unmet, gates nothing |
+
+The efficiency model (model/rectifier.py, doc/model.rst) solves the board at 915 MHz with the core as a large-signal admittance and output current, tabulated from runs of the extracted core alone over pin amplitude and VOUT, and takes the clamp and detector currents, the detector's delay and its threshold samples from runs of those blocks. The model bench makes those runs and the whole-macro pce run at seven powers from -15 to 0 dBm, at most four at once. Its largest gap is 1.52 points at tt, where the specification holds it, and 1.94 and 2.75 points at ss_cold and ff_hot (`make datasheet-plots`). The model reads 1 to 2 points high near -7 dBm, and high by a factor of two in VOUT below -12 dBm, where the wells drift over microseconds and the table's 40 ns steps do not see it. The datasheet (doc/datasheet.rst) has the model's curves, the bulk-biasing sweep and the tester procedure. Dynamic bulk biasing does not pay anywhere from -15 to +5 dBm: the gain over tied wells is -1.46 to -0.03 points, and what the switched wells buy is junction margin, 0.231 V at most against the tied bridge's 0.341 V (doc/bulkgain.rst).
 
 The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.694 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). The faster mirrors draw about 1.5 uA more while the tap sits within a few mV of VREF, which the idle row sees only on the nominal part, and the pending list says so.
 
@@ -66,7 +68,7 @@ The four drawn blocks each have a configuration of their own (signoff/bridge.tom
 | clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.052 | 0.030 | 0.18 |
 | testgate | TB line against the node it reads, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.001 |
 
-Two faults are planted in signoff/wellsw.toml. In the layout script, the n-well taps of the switch n-wells are dropped onto VOUT, and lvs catches it. The well-switch slip puts the node-side n-well switches' gates on their own bridge node in the schematic and the layout alike, so LVS still matches. ws_track catches it at about 0.7 V, and test_wells on the whole macro reads the same error in a scratch run.
+Three faults are planted. Two are in signoff/wellsw.toml. In the layout script, the n-well taps of the switch n-wells are dropped onto VOUT, and lvs catches it. The well-switch slip puts the node-side n-well switches' gates on their own bridge node in the schematic and the layout alike, so LVS still matches. ws_track catches it at about 0.7 V, and test_wells on the whole macro reads the same error in a scratch run. The third, in signoff/gisbulkrect.toml, is a bridge slip: the RFNB half's PMOS takes its gate from its own drain instead of from RFPB, in the schematic and the layout alike, so that device is diode-connected. pce catches it (13.5% at tt and 8.2% at ss_cold on the faulted copy). The model's core table comes from the same extraction, so the model moves with it: on the faulted copy at tt it reads 18.7% at -7 dBm against 37.7% on the clean one.
 
 ![Drawn core](doc/layout.png)
 
@@ -89,7 +91,7 @@ Two commands do all the set-up and the work:
 | `make pce` | PCE at -7 dBm into 2 kohm at tt, drawn blocks from their extraction (the main job) |
 | `make test` | the power and match routines' tests, the layouts (`make layout`), `signoff run` on each configuration in signoff/, and the pending list |
 
-One bench at one corner while designing is `make sim BENCH=powerup CORNER=ss_cold`. `make match` searches the board match again at tt through signoff, so drawn blocks are matched from their extraction, rewrites benches/match.inc and reports VOUT into 20 kohm at ff_hot. It must be run again whenever the layout of bridge, wellsw or testgate changes. `make match-tied` does the same for the tied-well reference of bulkgain. Longer runs outside CI are `make bridge-sweep` (bridge sizes, each with its own match), `make crossings` and `make refstart-sweep` (the reference's start-up on ramps from 100 ns to 40 us and at held levels from 0.5 to 1.8 V).
+One bench at one corner while designing is `make sim BENCH=powerup CORNER=ss_cold`. `make match` searches the board match again at tt through signoff, so drawn blocks are matched from their extraction, rewrites benches/match.inc and reports VOUT into 20 kohm at ff_hot. It must be run again whenever the layout of bridge, wellsw or testgate changes. `make match-tied` does the same for the tied-well reference of bulkgain. Longer runs outside CI are `make bridge-sweep` (bridge sizes, each with its own match), `make crossings`, `make refstart-sweep` (the reference's start-up on ramps from 100 ns to 40 us and at held levels from 0.5 to 1.8 V), `make bulkgain-sweep` (bulk-biasing gain and junction forward bias from -15 to +5 dBm at tt) and `make datasheet-plots` (the model bench at every corner and pgood_th's samples, drawn into doc/datasheet_*.png).
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make test` prints.
 
@@ -100,7 +102,7 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 | layout/ | one Magic Tcl script a drawn block (bridge, wellsw, clamp, testgate), placing the kit's device generators |
 | circuits/ | one hand-written SPICE subcircuit a block (ccouple, bridge, wellsw, testgate, tload, clamp, pgref, pgcmp), and the levels rectcore, pgood and gisbulkrect that connect them and hold the wire loads. rectcore_tied is the tied-well reference for bulkgain |
 | benches/ | plain ngspice decks, one a bench, with the board network (board.inc) and the generated match values (match.inc, match_tied.inc) |
-| model/ | power.py (PCE and return loss from a settled record), match.py (the board match search), bridge_sweep.py (the bridge sizing sweep) |
+| model/ | rectifier.py (the efficiency model), characterise.py (the block runs that set its parameters), bench.py (the model bench), power.py (PCE and return loss from a settled record), match.py (the board match search), bridge_sweep.py (the bridge sizing sweep), bulkgain_sweep.py (the bulk-biasing sweep's table) |
 | signoff/ | the whole macro's configuration, one configuration a drawn block, the locked limits and the pending list |
 | tests/ | pytest tests, our own test inputs in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures met so far, the bridge sizing, the detector, the crossings, and the plot scripts |
+| doc/ | the datasheet with the tester procedure, the design review table, the design failures met so far, the efficiency model, the bridge sizing, the bulk-biasing sweep, the detector, the crossings, and the plot scripts |
