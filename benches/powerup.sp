@@ -1,18 +1,18 @@
-powerup: PGOOD after a -7 dBm burst, 20 pF discharged, 20 kohm
+powerup: PGOOD after a -7 dBm burst, store discharged, 20 kohm
 .include circuits/rectcore.sp
 .include circuits/pgood.sp
 .include circuits/gisbulkrect.sp
 .include benches/board.inc
 .include benches/match.inc
 
-.param pin_dbm=-7
+.param pin_dbm=-7 cstore=20p
 venv env 0 pwl(0 0 10n 1)
 xboard env RFP RFN vs vport board pin_dbm={pin_dbm} lb={lb} cb={cb} lm={lm} csh={csh}
 xdut RFP RFN RFPB RFNB VOUT 0 TEST PGOOD TB_PWP TB_PWN TB_NWP TB_NWN TB_VOUT gisbulkrect
 vtest TEST 0 0
 
 * application
-cst VOUT 0 20p
+cst VOUT 0 {cstore}
 rl VOUT 0 20k
 cpg PGOOD 0 50f
 rtb1 TB_PWP 0 10g

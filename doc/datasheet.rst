@@ -164,6 +164,7 @@ the project's own, or a drawn block's own row judged on that block alone.
    "Bridge junction forward bias at +5 dBm (V)", "at most 0.3", "project", "0.08", "0.10", "0.06", "extracted core", "met"
    "VOUT at +5 dBm, clamp budget (V)", "at most 1.50", "project", "1.399", "1.461", "1.314", "extracted core", "met"
    "Largest device voltage at +5 dBm (V)", "at most 1.95", "project", "1.84", "1.86", "1.85", "extracted core", "met"
+   "PGOOD delay with a 200 pF store, -7 dBm, 20 kohm (ns)", "at most 1500", "project", "1033", "1245", "949", "extracted core, detector schematic", "met"
    "PGOOD delay at +5 dBm (ns)", "at most 1000", "project", "860", "903", "730", "extracted core, detector schematic", "met"
    "VOUT at PGOOD's fall after a burst (V)", "at least 0.6", "project", "0.703", "0.694", "0.720", "extracted core, detector schematic", "met"
    "Lowest VOUT with PGOOD high over re-bursts (V)", "at least 0.68", "project", "0.703", "0.694", "0.720", "extracted core, detector schematic", "met"
@@ -231,7 +232,9 @@ the efficiency model document. The model bench runs those block runs and the
 whole macro at seven input powers and compares the two.
 
 The figures are from ``make datasheet-plots`` on this landing's netlists (model
-bench at each corner, extracted core).
+bench at each corner, extracted core). The PGOOD delays were computed again
+from that run's saved parameters after the start-up formula was corrected
+(design failures, efficiency model).
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Source"
@@ -241,7 +244,8 @@ bench at each corner, extracted core).
    "PCE at -7 dBm into 2 kohm (%)", "", "37.7", "32.4", "40.6", "model"
    "VOUT at -7 dBm into 20 kohm (V)", "", "1.038", "1.104", "0.938", "model"
    "Ripple at -7 dBm, 2 kohm, 20 pF (mV peak to peak)", "", "5.3", "4.9", "5.5", "model"
-   "PGOOD delay at -7 dBm, 20 kohm, 20 pF (ns)", "", "602", "642", "532", "model"
+   "PGOOD delay at -7 dBm, 20 kohm, 20 pF (ns)", "", "608", "633", "536", "model"
+   "PGOOD delay at -7 dBm, 20 kohm, 200 pF (ns)", "", "953", "1097", "970", "model"
    "Rising threshold, mean and sigma of 12 samples (V, mV)", "", "0.786, 20.1", "0.810, 21.4", "0.795, 19.1", "model from pgood_th samples"
 
 PGOOD delay at tt against storage capacitance, into 20 kohm (model). At
@@ -250,14 +254,16 @@ PGOOD delay at tt against storage capacitance, into 20 kohm (model). At
 .. csv-table::
    :header: "Input power (dBm)", "20 pF (ns)", "50 pF (ns)", "100 pF (ns)", "200 pF (ns)"
 
-   "-9", "679", "935", "1361", "2214"
-   "-7", "602", "744", "980", "1451"
-   "-5", "569", "660", "812", "1116"
-   "0", "533", "571", "635", "761"
+   "-9", "608", "608", "863", "1716"
+   "-7", "608", "608", "608", "953"
+   "-5", "608", "608", "608", "618"
+   "0", "608", "608", "608", "608"
 
-About 500 ns of each delay is the detector's own start-up, so a larger store
-costs little until about 100 pF. These start-up figures are quasi-static
-estimates and powerup remains the reference for the 1 us row.
+The detector's own start-up, about 600 ns, sets the delay up to about 100 pF
+at -7 dBm, and the store's charging beyond that. These are quasi-static
+estimates. The project's row pgood_large_store holds the transistor figure on
+a 200 pF store (powerup at cstore 200p), which the model puts 80 to 150 ns
+under or over.
 
 Bulk biasing against input power
 --------------------------------

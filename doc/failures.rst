@@ -589,3 +589,12 @@ Sign check refused a slipped bridge
    transistor run of the faulted copy was still moving at 3 us (0.93 mV,
    0.7% over the window), so that copy's gap has no figure.
 
+Start-up estimate high on a large store
+   The model first put PGOOD at the charging time to the rising threshold
+   plus the detector's delay after a fast ramp. On a 200 pF store that read
+   1451, 1620 and 1396 ns against powerup's 1033, 1245 and 949 ns, because
+   the reference starts up while the store charges. PGOOD now rises at the
+   later of the two, measured from the same start, which gives 953, 1097 and
+   970 ns there and 608, 633 and 536 ns on 20 pF (powerup 562, 651 and
+   439 ns).
+

@@ -35,10 +35,11 @@ The other figures follow from the same tables:
 - Ripple. The store is recharged twice a period, so the peak-to-peak ripple is
   ``V / (RL 2 f0 C)``. At -7 dBm into 2 kohm and 20 pF that is about 5 mV.
 - Start-up. With the drive following VOUT quasi-statically,
-  ``t(V) = integral of C dv / (I(A(v), v) - v/RL - Ish(v))`` from 0. PGOOD
-  rises at ``t_edge + t(Vth) + t_det``, where ``t_edge`` is the 10 ns burst
-  edge of the benches' source, ``Vth`` the mean rising threshold and ``t_det``
-  the detector's own delay after a fast VOUT ramp.
+  ``t(V) = integral of C dv / (I(A(v), v) - v/RL - Ish(v))`` from 0. The
+  reference starts up while the store charges, so PGOOD rises at
+  ``t_edge + max(t(Vth), t_det)``, where ``t_edge`` is the 10 ns burst edge of
+  the benches' source, ``Vth`` the mean rising threshold and ``t_det`` the
+  detector's own start-up on a fast VOUT ramp.
 - Threshold spread. The rising threshold is taken as normal, with the mean and
   sigma of the pgood_th samples, and the model gives its 3-sigma window and the
   share of parts inside 0.68 to 0.92 V.
@@ -66,7 +67,7 @@ signoff's header and netlist, so the drawn blocks come from their extraction.
    * - delay
      - detector from discharged, VOUT ramped to 1.0 V in 100 ns through
        100 ohm
-     - ``t_det``, from the ramp's end to PGOOD
+     - ``t_det``, from the ramp's start to PGOOD
    * - sample, 12 of them
      - pgood_th with the kit's mismatch models, seeds 1 to 12
      - threshold mean and sigma
@@ -137,12 +138,20 @@ showed VOUT at -15 dBm rising to 19 mV and falling to 12.5 mV), while each core 
 have not yet drifted. In points this costs little, because PCE is small there.
 
 Into 20 kohm at -7 dBm the model gives 1.038, 1.104 and 0.938 V at tt,
-ss_cold and ff_hot, about 25 mV above powerup. It puts PGOOD at 602, 642 and
-532 ns, against powerup's 562, 652 and 439 ns in the previous landing's CI run.
-The ripple at -7 dBm into 2 kohm and 20 pF is 5.3 mV at tt.
+ss_cold and ff_hot, about 25 mV above powerup. The ripple at -7 dBm into
+2 kohm and 20 pF is 5.3 mV at tt.
 
 Start-up
 --------
+
+The model puts PGOOD at 608, 633 and 536 ns after a -7 dBm burst into 20 pF
+and 20 kohm, where powerup on the extracted core gives 562, 651 and 439 ns.
+With a 200 pF store it gives 953, 1097 and 970 ns against powerup's 1033, 1245
+and 949 ns (the model from the parameters that ``make datasheet-plots`` saved, and a
+powerup run at 200 pF). A first
+version added the detector's delay to the charging time and read about 400 ns
+high on the large store, because the reference starts up while the store
+charges.
 
 PGOOD delay into 20 kohm from the model at tt, against input power and storage
 capacitance. At -12 dBm VOUT settles below the rising threshold, so PGOOD
@@ -157,36 +166,30 @@ never asserts.
      - 100 pF (ns)
      - 200 pF (ns)
    * - -9
-     - 679
-     - 935
-     - 1361
-     - 2214
+     - 608
+     - 608
+     - 863
+     - 1716
    * - -7
-     - 602
-     - 744
-     - 980
-     - 1451
+     - 608
+     - 608
+     - 608
+     - 953
    * - -5
-     - 569
-     - 660
-     - 812
-     - 1116
-   * - -3
-     - 549
-     - 612
-     - 715
-     - 923
+     - 608
+     - 608
+     - 608
+     - 618
    * - 0
-     - 533
-     - 571
-     - 635
-     - 761
+     - 608
+     - 608
+     - 608
+     - 608
 
-About 500 ns of each figure is the detector's own delay after VOUT has risen
-(498 ns at tt from the delay run), so the store's charging dominates only from
-about 100 pF at -9 dBm. The start-up figure is quasi-static and ignores the
-board's own ring-up beyond the 10 ns burst edge, so it is a first estimate and
-not a substitute for powerup.
+Up to 100 pF at -7 dBm the detector's own start-up (598 ns at tt from the
+delay run) sets the delay, and the store's charging takes over beyond that.
+The figures are quasi-static and ignore the board's ring-up beyond the 10 ns
+burst edge, so they are estimates and powerup remains the reference.
 
 Threshold spread
 ----------------

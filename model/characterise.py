@@ -203,14 +203,13 @@ def reduce_shunt(path):
     return table[order, 0], table[order, 1]
 
 
-def reduce_delay(path, tramp=100e-9):
-    """Time from the ramp's end to PGOOD's rise (above VOUT/2 with VOUT past 0.3 V)."""
+def reduce_delay(path):
+    """Time from the ramp's start to PGOOD's rise (above VOUT/2 with VOUT past 0.3 V)."""
     record = power.read_record(path, ("time", "vout", "pgood"))
     high = (record["pgood"] > record["vout"] / 2) & (record["vout"] > 0.3)
     if not high.any() or not high[-1]:
         raise power.RecordError(f"{path}: PGOOD never rose, or fell again")
-    rise = record["time"][np.argmax(high)]
-    return float(rise - tramp)
+    return float(record["time"][np.argmax(high)] - record["time"][0])
 
 
 def read_samples(logs):

@@ -264,10 +264,13 @@ class Rectifier:
         return float(np.sum(0.5 * (inverse[1:] + inverse[:-1]) * np.diff(levels)))
 
     def pgood_delay(self, pin_dbm, rload, cstore):
-        """PGOOD after a burst: VOUT to the mean rising threshold, then the detector's own delay."""
+        """PGOOD after a burst: VOUT past the mean rising threshold, or the detector's start-up if later.
+
+        The reference starts up while the store charges, so the two overlap.
+        """
         detector = self.detector
         charge = self.charge_time(pin_dbm, rload, cstore, detector["vth_rise_mean_v"])
-        return detector["ringup_s"] + charge + detector["delay_s"]
+        return detector["ringup_s"] + max(charge, detector["delay_s"])
 
     def threshold_spread(self, low=0.68, high=0.92):
         """Rising threshold as mean and sigma, its 3-sigma window, and the share inside [low, high]."""

@@ -131,6 +131,16 @@ def test_charge_time_and_ripple():
     assert model.ripple(-7, 2000.0, 20e-12) == pytest.approx(vout / 2000.0 / (2 * F0 * 20e-12), rel=1e-6)
 
 
+def test_pgood_delay_overlaps_charge_and_start_up():
+    slow_detector = linear_model(ringup_s=10e-9, delay_s=1e-6)
+    assert slow_detector.pgood_delay(-7, 1e15, 20e-12) == pytest.approx(1.01e-6)
+
+    charge = linear_model().charge_time(-7, 1e15, 200e-12, 0.8)
+    fast_detector = linear_model(ringup_s=10e-9, delay_s=100e-9)
+    assert charge > 100e-9
+    assert fast_detector.pgood_delay(-7, 1e15, 200e-12) == pytest.approx(10e-9 + charge)
+
+
 def test_threshold_spread():
     spread = linear_model(vth_rise_sigma_v=0.04).threshold_spread(0.68, 0.92)
     assert spread["low_v"] == pytest.approx(0.68) and spread["high_v"] == pytest.approx(0.92)
@@ -222,7 +232,7 @@ def test_detector_delay(tmp_path):
     pgood = np.where(time >= 600e-9, vout, 0.0)
     lines = [" time vout pgood"] + [f" {t:.9e} {v:.9e} {p:.9e}" for t, v, p in zip(time, vout, pgood)]
     (tmp_path / "delay.txt").write_text("\n".join(lines) + "\n")
-    assert characterise.reduce_delay(tmp_path / "delay.txt") == pytest.approx(500e-9, abs=1.5e-9)
+    assert characterise.reduce_delay(tmp_path / "delay.txt") == pytest.approx(600e-9, abs=1.5e-9)
 
     never = [" time vout pgood"] + [f" {t:.9e} {v:.9e} 0.0" for t, v in zip(time, vout)]
     (tmp_path / "never.txt").write_text("\n".join(never) + "\n")

@@ -43,6 +43,7 @@ Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME 
 | Bridge junction forward bias at +5 dBm (V) | at most 0.3 | 0.08 | 0.10 | 0.06 | extracted core | met |
 | VOUT at +5 dBm, clamp budget (V) | at most 1.50 | 1.399 | 1.461 | 1.314 | extracted core | met |
 | Largest device voltage at +5 dBm (V) | at most 1.95 | 1.84 | 1.86 | 1.85 | extracted core | met |
+| PGOOD delay with a 200 pF store, -7 dBm (ns) | at most 1500 | 1033 | 1245 | 949 | extracted core, detector schematic | met |
 | PGOOD delay at +5 dBm (ns) | at most 1000 | 860 | 903 | 730 | extracted core, detector schematic | met |
 | VOUT at PGOOD's fall after a burst (V) | at least 0.6 | 0.703 | 0.694 | 0.720 | extracted core, detector schematic | met |
 | Lowest VOUT with PGOOD high over re-bursts (V) | at least 0.68 | 0.703 | 0.694 | 0.720 | extracted core, detector schematic | met |
@@ -51,7 +52,7 @@ Whole macro, from `.ci/run` on a clean clone of this landing with an empty HOME 
 | PCE at tt, stretch (%) | at least 45 | 36.3 | | | extracted core | unmet, gates nothing |
 | PCE gain over tied wells, stretch (points) | at least 3 | -0.99 | | | extracted core | unmet, gates nothing |
 
-The efficiency model (model/rectifier.py, doc/model.rst) solves the board at 915 MHz with the core as a large-signal admittance and output current, tabulated from runs of the extracted core alone over pin amplitude and VOUT, and takes the clamp and detector currents, the detector's delay and its threshold samples from runs of those blocks. The model bench makes those runs and the whole-macro pce run at seven powers from -15 to 0 dBm, at most four at once. Its largest gap is 1.52 points at tt, where the specification holds it, and 1.94 and 2.75 points at ss_cold and ff_hot (`make datasheet-plots`). The model reads 1 to 2 points high near -7 dBm, and high by a factor of two in VOUT below -12 dBm, where the wells drift over microseconds and the table's 40 ns steps do not see it. The datasheet (doc/datasheet.rst) has the model's curves, the bulk-biasing sweep and the tester procedure. Dynamic bulk biasing does not pay anywhere from -15 to +5 dBm: the gain over tied wells is -1.46 to -0.03 points, and what the switched wells buy is junction margin, 0.231 V at most against the tied bridge's 0.341 V (doc/bulkgain.rst).
+The efficiency model (model/rectifier.py, doc/model.rst) solves the board at 915 MHz with the core as a large-signal admittance and output current, tabulated from runs of the extracted core alone over pin amplitude and VOUT, and takes the clamp and detector currents, the detector's delay and its threshold samples from runs of those blocks. The model bench makes those runs and the whole-macro pce run at seven powers from -15 to 0 dBm, at most four at once. Its largest gap is 1.52 points at tt, where the specification holds it, and 1.94 and 2.75 points at ss_cold and ff_hot (`make datasheet-plots`). The model reads 1 to 2 points high near -7 dBm, and high by a factor of two in VOUT below -12 dBm, where the wells drift over microseconds and the table's 40 ns steps do not see it. An integrator's store may be larger than the 20 pF of the specification's rows, so the project row pgood_large_store holds PGOOD within 1.5 us on a 200 pF store (powerup at cstore 200p), where the store alone takes about 1 us to reach 0.8 V. The datasheet (doc/datasheet.rst) has the model's curves, the bulk-biasing sweep and the tester procedure. Dynamic bulk biasing does not pay anywhere from -15 to +5 dBm: the gain over tied wells is -1.46 to -0.03 points, and what the switched wells buy is junction margin, 0.231 V at most against the tied bridge's 0.341 V (doc/bulkgain.rst).
 
 The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.694 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). The faster mirrors draw about 1.5 uA more while the tap sits within a few mV of VREF, which the idle row sees only on the nominal part, and the pending list says so.
 
