@@ -130,9 +130,9 @@ detunes the match.
 Electrical characteristics
 --------------------------
 
-The figures are from ``.ci/run`` on a clean clone of the previous landing with
-an empty HOME. The whole-macro configuration ended SIGNOFF OPEN with 20 of 23
-specification items passed and every miss on the pending list, and the four
+The figures are from ``.ci/run`` on a clean clone of commit 8b56568 with an
+empty HOME (the commits after it change documents only). The whole-macro
+configuration ended SIGNOFF OPEN with 22 of 24 specification items passed and every miss on the pending list, and the four
 drawn blocks' configurations ended SIGNOFF PASS. The corners are tt (27 C),
 ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low).
 Extracted means that the drawn blocks were simulated from their Magic
@@ -156,6 +156,7 @@ the project's own, or a drawn block's own row judged on that block alone.
    "Reference settled after a 100 ns ramp (ns)", "at most 300", "specification", "225", "294", "136", "schematic", "met"
    "Reference settled after a 10 us ramp (ns)", "at most 300", "specification", "0", "0", "0", "schematic", "met"
    "Reference loop gain", "at most 0.8", "specification", "0.41", "0.42", "0.35", "schematic", "met"
+   "Model against transistor PCE, -15 to 0 dBm (points)", "at most 3 at tt", "specification", "1.52", "not judged", "not judged", "model against extracted core", "met"
    "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.3", "not judged", "not judged", "extracted core", "unmet"
    "PCE gain over tied wells (points)", "at least 3 at tt", "stretch", "-0.99", "not judged", "not judged", "extracted core", "unmet"
    "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.5", "not judged", "not judged", "extracted core", "met"
