@@ -21,7 +21,7 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-Whole macro, from `.ci/run` on a clean clone of commit 8b56568 with an empty HOME (SIGNOFF OPEN, 22 of 24 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents only. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+Whole macro, from `.ci/run` on a clean clone of commit 8b56568 with an empty HOME (SIGNOFF OPEN, 22 of 24 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents and the model bench's time-out only. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
