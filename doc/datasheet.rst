@@ -148,7 +148,7 @@ the project's own, or a drawn block's own row judged on that block alone.
    :widths: 30, 10, 9, 8, 8, 8, 14, 13
 
    "PCE at -7 dBm into 2 kohm (%)", "at least 30", "specification", "36.3", "30.5", "39.2", "extracted core", "met"
-   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "562", "652", "439", "extracted core, detector schematic", "met"
+   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "562", "651", "439", "extracted core, detector schematic", "met"
    "PGOOD rising threshold, 3 sigma (V)", "0.68 to 0.92", "specification", "0.720 to 0.861", "0.740 to 0.887", "0.737 to 0.863", "schematic", "met"
    "Idle drain at 0.8 V, no RF (uA)", "at most 3 at tt", "specification", "2.68", "not judged", "not judged", "extracted core, detector schematic", "met"
    "VOUT at +5 dBm into 20 kohm (V)", "at most 1.95", "specification", "1.40", "1.46", "1.31", "extracted core", "met"

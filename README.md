@@ -26,7 +26,7 @@ Whole macro, from `.ci/run` on a clean clone of commit 8b56568 with an empty HOM
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
 | PCE at -7 dBm into 2 kohm (%) | at least 30 | 36.3 | 30.5 | 39.2 | extracted core | met |
-| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 562 | 652 | 439 | extracted core, detector schematic | met |
+| PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 562 | 651 | 439 | extracted core, detector schematic | met |
 | PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.720 to 0.861 | 0.740 to 0.887 | 0.737 to 0.863 | schematic | met |
 | Idle drain at 0.8 V (uA) | at most 3 | 2.68 | | | extracted core, detector schematic | met |
 | VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.40 | 1.46 | 1.31 | extracted core | met |
