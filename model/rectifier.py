@@ -16,6 +16,10 @@ class ModelError(ValueError):
     """Parameters or a request the model cannot answer."""
 
 
+class BelowTable(ModelError):
+    """The board cannot drive the core up to the table's lowest amplitude."""
+
+
 # board network at f0
 
 @dataclass
@@ -168,8 +172,10 @@ class Rectifier:
         brackets = [(low, high) for low, high, above, below in zip(amps[:-1], amps[1:], values[:-1], values[1:])
                     if above > 0 >= below]
         if not brackets:
-            where = "below" if values[0] < 0 else "above"
-            raise ModelError(f"drive lies {where} the core table ({emf:.4f} V EMF, VOUT {vout:.3f} V)")
+            where = f"the core table ({emf:.4f} V EMF, VOUT {vout:.3f} V)"
+            if values[0] < 0:
+                raise BelowTable(f"drive lies below {where}")
+            raise ModelError(f"drive lies above {where}")
         reference = amps[0] if near is None else near
         low, high = min(brackets, key=lambda pair: min(abs(pair[0] - reference), abs(pair[1] - reference)))
         for _ in range(50):
@@ -185,15 +191,17 @@ class Rectifier:
 
         Where the core is too heavy for the board to reach the table's lowest
         amplitude, the current there bounds the charge from above, since the
-        core's current rises with drive.
+        core's current rises with drive. A bound that is not negative tells
+        nothing, so it is refused.
         """
         try:
             amp = self.drive(emf, vout, near)
-        except ModelError as error:
-            if "below" not in str(error):
-                raise
+        except BelowTable:
             amp = self.core.amps[0]
-            return min(self.net_current(amp, vout, rload), 0.0), amp
+            bound = self.net_current(amp, vout, rload)
+            if bound > 0:
+                raise
+            return bound, amp
         return self.net_current(amp, vout, rload), amp
 
     def operating_point(self, pin_dbm, rload, step=0.01):

@@ -118,6 +118,21 @@ def test_power_outside_the_table_is_refused():
         linear_model().operating_point(+20, 2000.0)
 
 
+def test_drive_below_the_table_is_refused_unless_the_store_discharges():
+    model = linear_model()
+    high = Core(amps=AMPS[20:], vouts=VOUTS, iout=model.core.iout[:, 20:], g=model.core.g[:, 20:],
+                b=model.core.b[:, 20:])
+    model.core = high
+
+    # at -20 dBm the board cannot reach 2.1 V, and the core would still charge there
+    with pytest.raises(ModelError, match="below"):
+        model.operating_point(-20, 2000.0)
+
+    # with VOUT far above what the drive can hold, the bound is negative and is kept
+    current, amp = model.charging(model.board.emf(-20), 1.9, 2000.0)
+    assert current < 0 and amp == AMPS[20]
+
+
 def test_charge_time_and_ripple():
     model = linear_model()
     amp = math.sqrt(2 * 10 ** -0.7 * 1e-3 * RIN)
