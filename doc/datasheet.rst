@@ -130,9 +130,8 @@ detunes the match.
 Electrical characteristics
 --------------------------
 
-The figures are from ``.ci/run`` on a clean clone of commit 8b56568 with an
-empty HOME (the commits after it change documents and the model bench's
-time-out only). The whole-macro
+The figures are from ``.ci/run`` on a clean clone of commit 5d7583e with an
+empty HOME (the commits after it change documents only). The whole-macro
 configuration ended SIGNOFF OPEN with 22 of 24 specification items passed and every miss on the pending list, and the four
 drawn blocks' configurations ended SIGNOFF PASS. The corners are tt (27 C),
 ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low).

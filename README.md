@@ -21,7 +21,7 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-Whole macro, from `.ci/run` on a clean clone of commit 8b56568 with an empty HOME (SIGNOFF OPEN, 22 of 24 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents and the model bench's time-out only. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+Whole macro, from `.ci/run` on a clean clone of commit 5d7583e with an empty HOME (SIGNOFF OPEN, 22 of 24 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents only. An earlier clean-clone run of 8b56568 gave every figure the same. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two wave
 
 Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings` on the netlists of this landing (doc/crossings.rst). At ff_cold and ss_rclow (0 C with low resistors) the reference takes 358 and 548 ns to settle against 300 ns, and READY rises before it has settled. That case is on the pending list. PCE at ss with low passives reads 30.01%, the thinnest margin found. `make refstart-sweep` shows the reference starting on every ramp from 100 ns to 40 us and at every held level from 0.5 to 1.8 V, with READY early in two cases that are listed too.
 
-The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on that clean clone, with the locked limits beside it and an empty HOME, took 40 minutes on 8 cores, and lock passed in every configuration. The whole-macro configuration took 38 minutes (spec 1993 s, then the bridge fault's three pce runs in 259 s). The model bench is the longest bench in it: 22 minutes of wall time at four runs at once, while the other benches ran beside it, about 70 CPU minutes, against the 10 minutes the plan allowed it. Its -15 dBm pce run alone takes 3 us of simulated time, because VOUT there settles over about 2.5 us.
+The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on that clean clone, with the locked limits beside it and an empty HOME, took 42 minutes on 8 cores, and lock passed in every configuration. The whole-macro configuration took 40 minutes (spec 2159 s, then the bridge fault's three pce runs in 263 s). The model bench is the longest bench in it: 22 minutes of wall time at four runs at once, while the other benches ran beside it, about 70 CPU minutes, against the 10 minutes the plan allowed it. Its -15 dBm pce run alone takes 3 us of simulated time, because VOUT there settles over about 2.5 us.
 
 ## Using it
 
