@@ -4,13 +4,13 @@ xcc RFP RFN RFPB RFNB ccouple
 xbr RFPB RFNB VOUT VSS PWP PWN NWP NWN bridge
 xsw RFPB RFNB VOUT VSS PWP PWN NWP NWN wellsw
 
-* wire loads between cells; the drawn bridge and well switches carry their own
-* MIM bottom plates over field, two 31 um squares of metal3 (12.4 aF/um2, 41 aF/um) and the pin run
-cwrfp RFP VSS 40f
-cwrfn RFN VSS 40f
-* MIM top plates and the 10 mA runs from the plates to the bridge and the switches
-cwrfpb RFPB VSS 12f
-cwrfnb RFNB VSS 12f
+* wire loads between cells; the drawn capacitors, bridge and well switches carry their own
+* pin runs to the MIM bottom plates
+cwrfp RFP VSS 8f
+cwrfn RFN VSS 8f
+* 10 mA runs from the MIM top plates to the bridge and the switches
+cwrfpb RFPB VSS 7f
+cwrfnb RFNB VSS 7f
 * ties between the bridge's pockets and n-wells and the switches'
 cwpwp PWP VSS 3f
 cwpwn PWN VSS 3f

@@ -4,9 +4,9 @@ xcc RFP RFN RFPB RFNB ccouple
 xbr RFPB RFNB VOUT VSS VSS VSS VOUT VOUT bridge
 
 * wire loads between cells, as in rectcore less the switches
-cwrfp RFP VSS 40f
-cwrfn RFN VSS 40f
-cwrfpb RFPB VSS 12f
-cwrfnb RFNB VSS 12f
+cwrfp RFP VSS 8f
+cwrfn RFN VSS 8f
+cwrfpb RFPB VSS 7f
+cwrfnb RFNB VSS 7f
 cwvout VOUT VSS 40f
 .ends rectcore_tied

@@ -58,9 +58,9 @@ well's read gate on that side has its body on the well and is held off by an
 inverter between the well and the opposite rail. RFPB and RFNB are brought out
 only so that a tester can force the bridge nodes at DC.
 
-The bridge, the well switches, the clamp and the test gates are drawn. The
-coupling capacitors, the test load and the detector are still schematics, and
-the macro has no assembled layout yet, so its outline and pin positions are not
+The coupling capacitors, the bridge, the well switches, the clamp, the test
+gates and the test load are drawn. The detector is still a schematic, and the
+macro has no assembled layout yet, so its outline and pin positions are not
 fixed.
 
 ::
@@ -176,6 +176,8 @@ the project's own, or a drawn block's own row judged on that block alone.
    "Well switches, well against its terminal in TEST's forced states (mV)", "at most 30", "block", "0.29", "1.88", "7.48", "extracted well switches", "met"
    "Clamp, current at VOUT 1.0 V (uA)", "under 1", "block", "0.052", "0.030", "0.18", "extracted clamp", "met"
    "Test gates, TB line against its node, TEST high (mV)", "at most 5", "block", "0.001", "0.002", "0.001", "extracted test gates", "met"
+   "Coupling capacitors, series capacitance of each side at 915 MHz (pF)", "at least 3.0", "block", "3.83", "4.27", "3.41", "extracted coupling capacitors", "met"
+   "Test load, resistance at 0.7 mA (kohm)", "1.66 to 2.36", "block", "2.004", "2.247", "1.753", "extracted test load (rc)", "met"
 
 The open rows stand on the pending list. The light-load level misses at ff_hot
 because the cross-coupled PMOS conducts back out of VOUT at light load (Bridge
@@ -216,7 +218,7 @@ rises some hundreds of nanoseconds after VOUT has settled.
 .. image:: layout.png
    :alt: Drawn blocks
 
-The four drawn blocks at one scale, plotted from the GDS that Magic writes
+The six drawn blocks at one scale, plotted from the GDS that Magic writes
 (``make layout-plot``).
 
 Efficiency model
@@ -400,9 +402,8 @@ needles add their own drop. With the nominal forced levels the intended terminal
    "TB_NWN", "higher of RFNB and VOUT", "1.3 V", "1.0 V"
 
 While TEST is high the test load is on VOUT, so the VOUT source also supplies
-about 0.5 mA into it at 1.0 V. That is more than the 0.2 mA per um that the
-test load's netlist allows its 1 um wide resistor, which is one more reason to
-keep this step short.
+about 0.5 mA into it at 1.0 V, well within the rating of its 5.73 um wide
+resistor.
 
 .. csv-table::
    :header: "Reading", "Limit", "Held by"
@@ -419,8 +420,9 @@ switches in the macro's own 2 kohm res_high_po load, and VOUT is read on
 TB_VOUT. The value of that resistor spreads with the res_high_po corner, so the
 step measures it at DC and computes PCE with the measured value.
 
-Keep RF at -7 dBm or below while TEST is high. The test load is 1 um wide and
-not rated for the current it would carry at +5 dBm. Raising TEST with RF on
+Keep RF at -7 dBm or below while TEST is high. The test load itself is rated
+for the 0.7 mA it carries at +5 dBm (5.73 um wide, 0.2 mA per um), but the
+test mode at higher power has no row of its own yet. Raising TEST with RF on
 and the readers at 0 V can also forward-bias the bridge's n-well junctions,
 because the readers pull the n-wells down under VOUT, so TEST is raised with RF
 off.
@@ -449,7 +451,7 @@ far PCE moves with the load.
 
    "TB_VOUT against the VOUT pad at -7 dBm, TEST high", "within 5 mV", "The project (tb_vout_read)"
    "PCE at -7 dBm with the measured test load", "at least 30%", "The specification (pce)"
-   "RF power while TEST is high", "at most -7 dBm", "This procedure, for the test load"
+   "RF power while TEST is high", "at most -7 dBm", "This procedure, for the test mode at high power"
 
 d. PGOOD thresholds
 ~~~~~~~~~~~~~~~~~~~

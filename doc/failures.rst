@@ -598,3 +598,12 @@ Start-up estimate high on a large store
    970 ns there and 608, 633 and 536 ns on 20 pF (powerup 562, 651 and
    439 ns).
 
+Test load
+---------
+
+Figures lost between two operating points
+   The first tlres deck kept its 0.7 mA result in a vector made after the
+   first ``op``, and the second ``op`` voided the run with "vector is not
+   available". Each analysis opens a plot of its own, and a vector made in one
+   is not seen from the next. The results are now made before the first
+   analysis, in the const plot, as brdrop does.

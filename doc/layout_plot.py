@@ -13,7 +13,7 @@ from matplotlib.patches import PathPatch, Patch
 from matplotlib.path import Path as Outline
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["bridge", "wellsw", "clamp", "testgate"]
+BLOCKS = ["ccouple", "bridge", "wellsw", "clamp", "testgate", "tload"]
 GAP = 8.0
 
 # sky130 GDS layers, drawn bottom to top
@@ -26,6 +26,7 @@ LAYERS = [
     ("metal1", [(68, 20)], "#1f5fd0", 0.3),
     ("metal2", [(69, 20)], "#d03fb0", 0.35),
     ("metal3", [(70, 20)], "#10a0a0", 0.35),
+    ("MIM", [(89, 44)], "#808000", 0.35),
     ("metal4", [(71, 20)], "#e07b10", 0.35),
 ]
 
@@ -64,7 +65,7 @@ def draw(ax, gds, x):
 
 
 def main(folder, out):
-    fig, ax = plt.subplots(figsize=(14, 4.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(16, 5.2), dpi=100)
     x, top = 0.0, 0.0
     for block in BLOCKS:
         width, height = draw(ax, folder / f"{block}.gds", x)

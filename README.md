@@ -19,7 +19,7 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 ## Results
 
-The bridge, the well switches, the clamp and the test gates are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The coupling capacitors, the test load and the detector are still schematics, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
+The coupling capacitors, the bridge, the well switches, the clamp, the test gates and the test load are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The detector is still a schematic, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
 Whole macro, from `.ci/run` on a clean clone of commit 5d7583e with an empty HOME (SIGNOFF OPEN, 22 of 24 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents only. An earlier clean-clone run of 8b56568 gave every figure the same. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
@@ -60,7 +60,7 @@ The clamp budget of 1.50 V at +5 dBm is the project row clamp_level. At ss_cold 
 
 The bridge was re-sized for PCE at ss_cold and the light-load level at ff_hot together (doc/bridge_sizing.rst). No size reaches both 33% at ss_cold on the schematic and 0.95 V into 20 kohm at ff_hot within the 0.3 V junction row, so the bridge is drawn at 160 um PMOS and 24 um NMOS with a 12:1 n-well switch pair, the best PCE at ss_cold with the junction row met. Drawing added about 24 fF to the core's capacitance at the pins (185 to 209 fF), which costs about a point at ss_cold through the board, so PCE there is 30.5% extracted against 31.5% on the schematic. The board match was set again on the extracted core at tt (`make match`, RL -25.5 dB at tt) and is held at every corner. A run with the current of every block's VOUT lead recorded (powerup at ff_hot, extracted core) shows where the light-load charge goes. The bridge hands back about three quarters of the 200 uA it delivers, through reverse conduction and the displacement current of its gate overlap, and the detector's 4.1 uA is the largest of the macro's own loads, worth about 14 mV of VOUT (doc/bridge_sizing.rst).
 
-The four drawn blocks each have a configuration of their own (signoff/bridge.toml, wellsw.toml, clamp.toml, testgate.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction. All four ended SIGNOFF PASS in this landing's `.ci/run`, which gave the figures below.
+The six drawn blocks each have a configuration of their own (signoff/ccouple.toml, bridge.toml, wellsw.toml, clamp.toml, testgate.toml, tload.toml) with zero DRC errors, an LVS match and one row on the block alone, judged on its extraction. All six ended SIGNOFF PASS in this landing's `.ci/run`, which gave the figures below.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -68,6 +68,10 @@ The four drawn blocks each have a configuration of their own (signoff/bridge.tom
 | wellsw | well against its intended terminal in the test mode's forced states (mV) | at most 30 | 0.29 | 1.88 | 7.48 |
 | clamp | clamp current at VOUT 1.0 V (uA) | under 1 | 0.052 | 0.030 | 0.18 |
 | testgate | TB line against the node it reads, TEST high (mV) | at most 5 | 0.001 | 0.002 | 0.001 |
+| ccouple | series capacitance of each side at 915 MHz (pF) | at least 3.0 (the schematic's lowest, 3.22 at ff_hot, less 5%) | 3.83 | 4.27 | 3.41 |
+| tload | resistance at 0.7 mA (kohm), rc extraction | 1.66 to 2.36 (the schematic's corners widened by 5%) | 2.004 | 2.247 | 1.753 |
+
+The coupling capacitors are two arrays of two 30 um MIM plates, bottom plates (metal3) on RFP and RFN and top plates on the bridge side, drawn the same way up so both pins see the same strap. Their extraction puts 32 fF from each bottom plate and 5 fF from each top plate to the substrate, which replaces that share of the level file's estimate (the pin runs keep 8 fF and the plate-to-bridge runs 7 fF). Magic also adds 0.16 pF between the plates of each side on top of the device's own 3.65 pF, which looks like the plate overlap counted a second time, so the drawn series capacitance reads about 5% high. Against a 45 ohm reactance at 915 MHz that is worth little. With the capacitors drawn, pce reads 36.17% at tt and 30.41% at ss_cold (`signoff sim ... pce`, against 36.28% and 30.46% with the estimate), and the return loss at tt is -25.4 dB, so the match was not set again. The test load is re-sized for the 0.6 to 0.7 mA it carries with TEST high at +5 dBm: a 5.73 um wide res_high_po (the kit's widest generator) 34 um long, 2.00 kohm at tt and about 0.12 mA/um. pgref and pgcmp stay schematics, because a layout freezes their sizes and their rows have no margin for extraction yet: the reference settles in 294 ns at ss_cold against 300 ns, and PGOOD falls at 0.694 V against the 0.68 V of no_low_pgood.
 
 Three faults are planted. Two are in signoff/wellsw.toml. In the layout script, the n-well taps of the switch n-wells are dropped onto VOUT, and lvs catches it. The well-switch slip puts the node-side n-well switches' gates on their own bridge node in the schematic and the layout alike, so LVS still matches. ws_track catches it at about 0.7 V, and test_wells on the whole macro reads the same error in a scratch run. The third, in signoff/gisbulkrect.toml, is a bridge slip: the RFNB half's PMOS takes its gate from its own drain instead of from RFPB, in the schematic and the layout alike, so that device is diode-connected. pce catches it (13.5% at tt and 8.2% at ss_cold on the faulted copy). The model's core table comes from the same extraction, so the model moves with it: on the faulted copy at tt it reads 18.7% at -7 dBm against 37.7% on the clean one.
 
@@ -100,7 +104,7 @@ The project needs `signoff`, the sign-off command installed on this machine, alo
 
 | Folder | Contents |
 |---|---|
-| layout/ | one Magic Tcl script a drawn block (bridge, wellsw, clamp, testgate), placing the kit's device generators |
+| layout/ | one Magic Tcl script a drawn block (ccouple, bridge, wellsw, clamp, testgate, tload), placing the kit's device generators |
 | circuits/ | one hand-written SPICE subcircuit a block (ccouple, bridge, wellsw, testgate, tload, clamp, pgref, pgcmp), and the levels rectcore, pgood and gisbulkrect that connect them and hold the wire loads. rectcore_tied is the tied-well reference for bulkgain |
 | benches/ | plain ngspice decks, one a bench, with the board network (board.inc) and the generated match values (match.inc, match_tied.inc) |
 | model/ | rectifier.py (the efficiency model), characterise.py (the block runs that set its parameters), bench.py (the model bench), power.py (PCE and return loss from a settled record), match.py (the board match search), bridge_sweep.py (the bridge sizing sweep), bulkgain_sweep.py (the bulk-biasing sweep's table) |
