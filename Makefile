@@ -1,6 +1,11 @@
 # gisbulkrect: benches, sign-off and the model's routines
 
-PYTHON ?= python3
+# Set-up goes into a virtual environment under build/, because some Pythons refuse
+# system-wide installs. It sees the system's packages, and its bin comes first on the
+# path, so signoff's post scripts (python3 model/power.py) run in it too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -10,8 +15,12 @@ LAYOUTS := $(wildcard layout/*.tcl)
 
 .PHONY: setup pce test unit layout signoff pending match match-tied bridge-sweep crossings sim refstart-sweep bulkgain-sweep plots datasheet-plots layout-plot clean
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # main job: PCE at -7 dBm at the typical corner, drawn blocks from their extraction
 pce: setup layout
@@ -20,7 +29,7 @@ pce: setup layout
 # every test CI runs
 test: setup unit layout signoff pending
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks: each script writes build/layout/BLOCK.mag and its device cells
@@ -34,7 +43,7 @@ layout:
 	  test -s build/layout/$$block.mag || { tail -20 build/layout/$$block.log; echo "no layout written for $$block"; exit 1; }; \
 	done
 
-signoff:
+signoff: setup
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -47,7 +56,7 @@ pending:
 # each block's shortest bench once at the crossings the sign-off corners miss, four benches at a time
 CROSSINGS := ss_hot ff_cold ss_rclow ff_rchigh
 CROSS_BENCHES := pce testmode tgread clamp refstart refmin pgood_th powerup
-crossings: layout
+crossings: setup layout
 	@mkdir -p build
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
 	  'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner --samples 0 2>&1 | grep -v "^Not a sign-off"; done >build/crossings.BENCH.txt'
@@ -56,13 +65,13 @@ crossings: layout
 # one bench at one corner while designing: make sim BENCH=powerup CORNER=ss_cold
 BENCH ?= pce
 CORNER ?= tt
-sim: layout
+sim: setup layout
 	signoff sim signoff/gisbulkrect.toml $(BENCH) --corner $(CORNER)
 
 # reference start-up on ramps of 100 ns to 40 us and at held levels of 0.5 to 1.8 V, every corner;
 # not part of CI, prints one line per case; a case over the ref_startup limit does not stop the second run
 STARTUP_CORNERS := tt,ss_cold,ff_hot
-refstart-sweep: layout
+refstart-sweep: setup layout
 	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
 	  --at tramp=100n,300n,1u,3u,10u,40u --out build/signoff/refstart-ramps
 	-signoff sim signoff/gisbulkrect.toml refstart -j 3 --corner $(STARTUP_CORNERS) \
@@ -88,7 +97,6 @@ bridge-sweep: setup layout
 
 # README plots from fresh tt runs of pce and powerup
 plots: setup layout
-	$(PYTHON) -m pip install --quiet matplotlib
 	signoff sim signoff/gisbulkrect.toml pce --corner tt
 	signoff sim signoff/gisbulkrect.toml powerup --corner tt
 	$(PYTHON) doc/plots.py
@@ -96,15 +104,13 @@ plots: setup layout
 # datasheet curves: the model bench at every corner (three runs at once each), pgood_th's 30 samples, powerup,
 # then doc/datasheet_*.png; model_pce is held at tt only, so a gap past it elsewhere does not stop the plots
 datasheet-plots: setup layout
-	$(PYTHON) -m pip install --quiet matplotlib
 	-MODEL_JOBS=3 signoff sim signoff/gisbulkrect.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
 	-signoff sim signoff/gisbulkrect.toml pgood_th --corner tt,ss_cold,ff_hot -j 6 --out build/datasheet/pgood_th
 	-signoff sim signoff/gisbulkrect.toml powerup --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/powerup
 	$(PYTHON) doc/datasheet_plots.py
 
 # doc/layout.png from the drawn blocks, through the GDS that Magic writes
-layout-plot: layout
-	$(PYTHON) -m pip install --quiet matplotlib
+layout-plot: setup layout
 	@mkdir -p build/plot
 	@for script in $(LAYOUTS); do \
 	  block=$$(basename $$script .tcl); \

@@ -1,18 +1,19 @@
-clamp_hi: +5 dBm into 20 kohm from a discharged store, TEST released at 2 us
+clamp_hi: +5 dBm into 20 kohm from a discharged store, TEST low, then pulsed high once settled
 .include circuits/rectcore.sp
 .include circuits/pgood.sp
 .include circuits/gisbulkrect.sp
 .include benches/board.inc
 .include benches/match.inc
 
-.param pin_dbm=5 rload=20k trelease=2u
+.param pin_dbm=5 rload=20k tpulse=1.2u trelease=2u
 venv env 0 pwl(0 0 10n 1)
 xboard env RFP RFN vs vport board pin_dbm={pin_dbm} lb={lb} cb={cb} lm={lm} csh={csh}
 
 xdut RFP RFN RFPB RFNB VOUT 0 TEST PGOOD TB_PWP TB_PWN TB_NWP TB_NWN TB_VOUT gisbulkrect
 
-* tester's TEST drive, released with RF still on
-vtest testsrc 0 pwl(0 {vdd} {trelease} {vdd} {trelease+10n} 0)
+* The application's start-up runs with TEST low. Once VOUT has settled, the tester
+* raises TEST and releases it with RF still on, which dumps the test load.
+vtest testsrc 0 pwl(0 0 {tpulse} 0 {tpulse+10n} {vdd} {trelease} {vdd} {trelease+10n} 0)
 rtest testsrc TEST 1k
 
 * application: storage and load
@@ -97,15 +98,20 @@ let s_test = max(max(s_tg, s_pw), s_nw)
 echo "vstress_testgate_v = $&s_test"
 echo "vstress_clamp_v = $&s_cl"
 
-* bridge junctions after the first 100 ns
+* bridge junctions
+* On the first RF periods the coupling capacitors are still empty, so each bridge node swings
+* about VSS and dips under its p-well before the lvt switch can follow: 0.42 V for about 10 ns
+* at tt. That cold-start peak is printed on its own, and the row reads from 30 ns on.
 linearize vout rfpb rfnb pwp pwn nwp nwn pgood
-let late = time ge 100n
-let fwd_p = max(vecmax(late*(pwp - rfpb)), vecmax(late*(pwn - rfnb)))
-let fwd_s = max(vecmax(late*pwp), vecmax(late*pwn))
-let fwd_np = max(vecmax(late*(rfpb - nwp)), vecmax(late*(rfnb - nwn)))
-let fwd_ns = max(vecmax(late*(vout - nwp)), vecmax(late*(vout - nwn)))
-let vfwd = max(max(fwd_p, fwd_s), max(fwd_np, fwd_ns))
+let fwd = max(pwp - rfpb, pwn - rfnb)
+let fwd = max(fwd, max(pwp, pwn))
+let fwd = max(fwd, max(rfpb - nwp, rfnb - nwn))
+let fwd = max(fwd, max(vout - nwp, vout - nwn))
+let cold = time lt 30n
+let vfwd = vecmax(fwd*(1 - cold) - 10*cold)
+let vfwd_cold = vecmax(fwd*cold - 10*(1 - cold))
 echo "vfwd_max_v = $&vfwd"
+echo "vfwd_coldstart_v = $&vfwd_cold"
 
 * PGOOD through VOUT/2, and high from then on
 * Both start at exactly 0 V, so a rise counts only once VOUT has passed 0.1 V.

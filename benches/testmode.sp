@@ -85,6 +85,8 @@ if done eq 2
   echo "well_err_mv = $&worst"
   echo "i_force_p_ma = $&ip"
   echo "i_force_n_ma = $&in"
+  let imax = max(ip, in)
+  echo "i_force_max_ma = $&imax"
   let err_pwp_1 = e1[0]
   let err_pwp_2 = e2[0]
   let err_pwn_1 = e1[1]

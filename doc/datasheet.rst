@@ -183,9 +183,9 @@ The open rows stand on the pending list. The light-load level misses at ff_hot
 because the cross-coupled PMOS conducts back out of VOUT at light load (Bridge
 sizing, "Where the light-load charge goes"), and the detector leaves its 5% band
 above 0.6 V because its bias currents fall with VOUT (Design failures, the
-detector passes). The idle drain is judged on the nominal part only. A part
-whose rising threshold lands within a few millivolts of 0.8 V draws about
-1.5 uA more and can exceed 3 uA, which is listed as open too.
+detector passes). The forcing current of a bridge node in TEST reaches 10.7 mA
+at ff_hot against the 10 mA the bridge's plates are drawn for, so the tester
+procedure below bounds it.
 
 Main curves
 -----------
@@ -380,11 +380,14 @@ b. Well switches in TEST
 1. With RF off and RFPB and RFNB open, raise TEST with VOUT held at 0 V and wait
    for the five TB readings to settle.
 2. Ramp VOUT to 1.0 V. Raising VOUT after TEST keeps the readers with their
-   wells. The other way round, a reader at 0 V with its 10 pF would pull an
-   n-well under VOUT and forward-bias the PMOS junctions.
+   wells. The n-well lines pass at most about 0.3 uA (a long PMOS, with no
+   NMOS half), so a reader at 0 V can't pull its well under VOUT either way,
+   but it takes about 40 us to charge and reads only once its well is above
+   about 0.7 V.
 3. Force RFPB to -0.3 V and RFNB to 1.3 V, each through 1 ohm with Kelvin sense.
-4. Once both sensed nodes sit at their set levels, read the four well lines
-   and the sensed RFPB, RFNB, VOUT and VSS. Record both forcing currents.
+4. Once both sensed nodes sit at their set levels, wait 100 us for the
+   n-well lines, then read the four well lines and the sensed RFPB, RFNB,
+   VOUT and VSS. Record both forcing currents.
 5. Force the other order (RFPB at 1.3 V, RFNB at -0.3 V) and read again.
 6. Open RFPB and RFNB, ramp VOUT to 0 V and lower TEST.
 
@@ -410,7 +413,7 @@ resistor.
    :widths: 40, 20, 40
 
    "Each well against its intended terminal, both orders", "within 50 mV", "The specification (test_wells)"
-   "Forcing current per node", "recorded", "No row. The set-up must carry about 11 mA"
+   "Forcing current per node", "at most 10 mA", "The project (test_force_current), open at ff_hot (10.7 mA). The set-up must carry about 11 mA"
 
 c. PCE with the internal test load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

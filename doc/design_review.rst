@@ -330,6 +330,120 @@ Review of the first macro
        1.461 V at ss_cold on the extracted core, and clamp_level is met.
      - clamp_level, vout_max and stress rows in clamp_hi
 
+Drawn core
+----------
+
+The landing with the drawn core was read again as a designer would, netlists,
+benches, layout scripts and waveforms, and a second reading looked for faults
+between the blocks and between the design and its benches. That gave RV15 to
+RV23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV15
+     - ``make pce`` on a fresh clone stopped with no clamp layout, because the
+       simulating targets did not build the layouts.
+     - serious
+     - Every target that simulates depends on ``layout``, and ``.ci/run``
+       runs ``make pce`` on its clean checkout before ``make test``.
+     - the main job in ``.ci/run``
+   * - RV16
+     - The plot scripts import matplotlib (and the layout plot klayout),
+       which requirements.txt did not list, and a Python that refuses
+       system-wide installs stops the set-up.
+     - minor
+     - requirements.txt lists every package the project imports. ``make
+       setup`` builds a virtual environment under build/venv that sees the
+       system's packages, and ``.ci/run`` installs python3-venv where it is
+       missing.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - RV17
+     - PCE at ss_cold is 30.46% on the extracted core, 0.46 points over the
+       row, and 30.01% at the ss_rclow crossing. The PMOS sets the crest
+       drop.
+     - serious
+     - Open. With the coupling capacitors drawn it reads 30.41% at ss_cold
+       (pce, this landing). The aim is 31.0% at ss_cold and 30.5% at every
+       crossing.
+     - pce at ss_cold and at the crossings
+   * - RV18
+     - clamp_hi held TEST high from t = 0 and read the junctions after
+       100 ns, so the application's start-up at +5 dBm (TEST low, 20 pF
+       discharged, clamp gate low on the step) was never run.
+     - serious
+     - clamp_hi starts with TEST low from t = 0, then raises TEST at 1.2 us
+       once VOUT has settled and releases it at 2 us. Every figure covers
+       both. VOUT peaks at 1.394, 1.457 and 1.308 V and stress at 1.815,
+       1.816 and 1.814 V (tt, ss_cold, ff_hot, extracted core). The junctions
+       read 0.42 V during the first 15 ns, while the coupling capacitors
+       charge (printed as vfwd_coldstart_v), and 0.141, 0.175 and 0.109 V
+       from 30 ns on, the window that vfwd_clamp states.
+     - vout_max, clamp_level, stress, vfwd_clamp, pgood_high_power
+   * - RV19
+     - refloop measured the reference's loop gain at VOUT 1.8 V only.
+     - serious
+     - refloop steps VOUT through 0.6, 0.75, 0.8, 1.0, 1.46 and 1.8 V and
+       gives a gain only where the opened copy's branch current is within
+       30% of the closed copy's. The gain rises slowly with VOUT, and the
+       largest is 0.407, 0.417 and 0.346 (tt, ss_cold, ff_hot, schematic),
+       at 1.8 V. Note that both copies are the same circuit at DC, so the
+       current check only catches an opened copy that solved into the
+       zero-current state.
+     - ref_loop
+   * - RV20
+     - idle holds VOUT at 0.8 V, near the detector's own threshold, and a
+       part whose rising threshold lies just above 0.8 V keeps stage 2 of
+       the comparator in its class-A range.
+     - serious
+     - The drain over 30 mismatch samples at tt read 2.25 to 3.82 uA, seven
+       over 3 uA, because the output branch and the fold of stage 2 carry
+       class-A current over about 20 mV below the trip point. Stage 2 now
+       runs on one tail unit while PGOOD is low and adds 1.5 units, and a
+       copy of the pull-down's mirror, while PGOOD is high, since only the
+       falling edge must be fast and it always starts with PGOOD high. The
+       samples read 1.97 to 2.78 uA (idle bench, schematic detector,
+       extracted core), and the other detector rows hold (Power-good
+       detector).
+     - idle_drain, idle_mismatch (30 samples at tt)
+   * - RV21
+     - TEST raised with RF on and the readers at 0 V: the n-well read gates
+       dump a 10 pF reader onto a well of about 30 fF.
+     - serious
+     - The entry run (tbentry) first showed the n-wells 0.73 to 0.85 V under
+       VOUT at every corner and power. Each n-well read is now one long PMOS
+       (0.42/4 um, body on the well) with no NMOS half, because the well never
+       goes below VOUT. In saturation it passes about 0.3 uA into a reader
+       at 0 V, which the well switches supply, so the wells stay within 53 to
+       107 mV of VOUT and the junctions within 0.30 V from TEST's rise on.
+       The reader then takes about 40 us to charge, and a line reads only
+       with its well above about 0.7 V, which the tester procedure says.
+     - tbentry_junction (tbentry at -7 and +5 dBm)
+   * - RV22
+     - The test load's 1 um resistor carried 0.6 to 0.7 mA at +5 dBm with
+       TEST high, the forcing current had no row, and the NMOS drain straps
+       carry 3.6 mA (RV9).
+     - minor
+     - The test load is a 5.73 um wide res_high_po, 34 um long, 2.00 kohm at
+       tt, drawn with its own row (tload_res). test_force_current bounds the
+       current of a forced node at 10 mA, which the bridge's plates are
+       drawn for. It reads 9.46, 8.28 and 10.71 mA (tt, ss_cold, ff_hot), so
+       it is open at ff_hot, and the straps are not mended. Both stand on
+       the pending list.
+     - tload_res, test_force_current
+   * - RV23
+     - The README's results table had a row without source and state and
+       one with a cell too many.
+     - minor
+     - Every row has every column.
+     - reading
+
 Planted faults
 --------------
 

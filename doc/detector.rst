@@ -2,11 +2,12 @@ Power-good detector
 ===================
 
 The detector raises PGOOD once VOUT has passed about 0.79 V and drops it again
-35 to 40 mV lower. It is two leaf cells joined at the level pgood: pgref builds
+about 40 mV lower. It is two leaf cells joined at the level pgood: pgref builds
 a reference voltage VREF and a bias line VG from a beta multiplier, and pgcmp
 compares a divided VOUT against VREF and drives PGOOD. Everything runs from
-VOUT, and the whole detector draws 2.66 uA with VOUT held at 0.8 V and PGOOD
-high (tt, scratch run of the pgood level with VOUT stepped to 0.8 V).
+VOUT, and the whole detector draws 2.60 uA with VOUT held at 0.8 V and PGOOD
+high (tt, scratch run of the pgood level on the schematic with VOUT held at
+0.8 V for 10 us).
 
 Reference
 ---------
@@ -64,12 +65,12 @@ Comparator
 ----------
 
 The divider is res_high_po, 2.17 Mohm from VOUT to the tap TAP and 2.35 Mohm
-plus 0.27 Mohm below it, about 0.17 uA at 0.8 V. While PGOOD is low the bottom
-0.27 Mohm is shorted, which raises the rising threshold. VREF (2.17 + 2.35)/2.35
-is 0.77 V, and the comparator's output mirrors (below) add about 16 mV, so the
-rising threshold is 0.785 V at tt without mismatch. It is kept well below
-the idle bench's 0.8 V, because a comparator held at its trip point draws
-about 1 uA more (design failures, third pass).
+plus 0.25 Mohm below it, about 0.17 uA at 0.8 V. While PGOOD is low the bottom
+0.25 Mohm is shorted, which raises the rising threshold. VREF (2.17 + 2.35)/2.35
+is 0.77 V, and the comparator's output mirrors (below) add about 16 mV. On the
+slow triangle of pgood_th, stage 2's single tail unit while PGOOD is low adds
+about 5 mV of delay, so the rising threshold reads 0.790 V at tt without
+mismatch.
 
 The divider's poly capacitance to the substrate makes TAP trail a falling VOUT.
 With a 5 x 5 um MIM from VOUT to TAP, PGOOD did not fall at all at tt and
@@ -80,21 +81,53 @@ divided value for about a microsecond, and in burstend the burst that follows
 the 2 us gap is only 0.8 us long. With a 12 um MIM, TAP was still 24 mV high
 when that burst ended, and PGOOD fell 53 mV lower than after the first burst.
 A smaller MIM loses more lead than it saves (see the design failures). The
-MIM also sets the hysteresis on the slow triangle, 35 to 40 mV as the sample
-mean over the three corners with the 0.27 Mohm segment.
+MIM also sets the hysteresis on the slow triangle, 39 to 41 mV as the sample
+mean over the three corners with the 0.25 Mohm segment.
 
 Stage 1 is a native pair (W = 10, L = 2 um) at the level of VREF, with
 300 kohm loads and a tail of five VG copies under a native cascode. Its tail
 runs through a 20 kohm res_high_po, and the drop there (ST1) is the comparator
 bias that refmin reads. Stage 2 is an lvt pair on stage 1's outputs with PMOS
-diode loads, a tail of three VG copies, and a push-pull output CMP. The
-output mirrors are 6:1 from D2A (xp3a) and 7:1 from D2B (xp3b and xn3b), so CMP
-slews with up to seven times a stage 2 branch current. Little of that flows
-while the comparator is far from its trip point, but with TAP within a few
-millivolts of VREF the output branch carries about 1.5 uA at tt. The pull-down
-side is the larger one, which moves the trip point up and makes CMP fall
-earlier. CMP is high while TAP is above VREF. A native with its gate on its
-source leaks a few nA from CMP, so a comparator starved at low VOUT reads low.
+diode loads, a tail of VG copies, and a push-pull output CMP. The output
+mirrors are 6:1 from D2A (xp3a) and 7:1 from D2B (xp3b and xn3b), so CMP slews
+with up to seven times a stage 2 branch current. The pull-down side is the
+larger one, which moves the trip point up and makes CMP fall earlier. CMP is
+high while TAP is above VREF. A native with its gate on its source leaks a few
+nA from CMP, so a comparator starved at low VOUT reads low.
+
+The output branch and the fold (xp3b into xn3a) run class A, and below the
+rising threshold they conduct over some 20 mV of VOUT, not only near the trip
+point. With PGOOD low the fold carries twice the D2B current and xp3a sources
+six times the D2A current into xn3b. With a fixed tail of three units, a part
+whose threshold lay just above a held 0.8 V drew 0.9 to 1.4 uA more than one
+with PGOOD high, and the idle bench read up to 3.82 uA over 30 samples. Only
+the falling edge has to be fast, and it always starts with PGOOD high, so the
+tail depends on PGOOD:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - PGOOD
+     - Stage 2 tail
+     - Devices
+   * - Low
+     - 1 unit
+     - xt2
+   * - High
+     - 2.5 units and a copy of the fold current
+     - xt2, xt2s through xs2, xbst through xs3
+
+The copy (xbst, the size of xn3a) adds tail current in proportion to the
+pull-down current. Far from the trip point it adds a few tens of nA, and on a
+fall it grows with the pull-down as CMP starts to move. It wins back about
+half of the fall that the half unit taken from the high state cost at
+ss_cold. With PGOOD low, the single unit cuts the class-A current of a part
+held below its threshold to about a third. The rising edge is slower, which
+reads about 5 mV higher on the pgood_th triangle and costs nothing in
+powerup, where the reference's start-up sets the delay.
+The idle bench now reads 1.97 to 2.78 uA over 30 samples (tt, schematic of the
+detector on the extracted core, build/pgcmp/idle).
 
 PGOOD = NOR(CMPB, READYB), and PON also pulls PGOOD low. The inverter that
 makes CMPB has a weak NMOS (W = 0.42, L = 1 um) and a strong PMOS
@@ -148,6 +181,9 @@ after a gap, and so misses the TAP lead left by a fast rise. For the burstend
 pattern we use a Norton source instead (1.356 V behind 5 kohm, gated, into
 20 pF and 20 kohm), which reproduces VOUT's rise within a few millivolts. It
 gave the five falls of burstend at ss_cold within 2 mV of the schematic run.
+The table was taken with a fixed stage 2 tail of three units. With the
+switched tail, the same Norton run puts the last fall 1.8 mV lower (0.690 V
+against 0.692 V).
 
 Every tail unit on VG also slows the reference's start-up by about 8 ns at
 ss_cold, which is why stage 1 has five units and not six.
@@ -201,17 +237,17 @@ to 33 mV. A trial with a W = 4, L = 1 um stage 2 pair brought the total to
 17 mV but slowed the falling edge from 33 to 77 ns at tt, so it was not kept.
 The PMOS mirrors of the core and of the second step come next, at about
 10 mV each. The larger output mirrors of stage 2 brought the 30-sample sigma
-to 23.4, 24.5 and 21.0 mV at tt, ss_cold and ff_hot.
+to 23.4, 24.5 and 21.0 mV at tt, ss_cold and ff_hot, and with the switched
+stage 2 tail it reads 21.5, 21.8 and 19.2 mV.
 
 Results
 -------
 
 All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
-tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with
-``--schematic`` for the whole-macro benches and 30 mismatch samples for
-pgood_th. The idle bench was run at tt only, as its row asks, on the
-extracted core and clamp. burstend was also run on the extracted core at
-ss_cold (see Open points).
+tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with 30
+mismatch samples for pgood_th. The whole-macro benches ran on the extracted
+core and clamp. The idle bench was run at tt only, as its rows ask, and
+clamp_hi at ss_cold only. The runs are in build/pgcmp.
 
 .. list-table::
    :header-rows: 1
@@ -223,28 +259,28 @@ ss_cold (see Open points).
      - ff_hot
      - Limit, bench
    * - Rising threshold, mean (V)
-     - 0.791
-     - 0.813
-     - 0.800
+     - 0.793
+     - 0.814
+     - 0.805
      - pgood_th, 30 samples
    * - Rising threshold, sigma (mV)
-     - 23.4
-     - 24.5
-     - 21.0
+     - 21.5
+     - 21.8
+     - 19.2
      - design aim 24, pgood_th
    * - Rising threshold, 3 sigma band (V)
-     - 0.720 to 0.861
-     - 0.740 to 0.887
-     - 0.737 to 0.863
+     - 0.728 to 0.857
+     - 0.748 to 0.879
+     - 0.747 to 0.863
      - 0.68 to 0.92, pgood_th
    * - Hysteresis, sample mean (mV)
-     - 35.7
-     - 40.4
-     - 35.0
+     - 39.1
+     - 41.0
+     - 41.3
      - 30 to 50, pgood_th
    * - Reference settled, 100 ns ramp (ns)
-     - 225
-     - 294
+     - 223
+     - 290
      - 136
      - 300, refstart
    * - Reference settled, 10 us ramp (ns)
@@ -254,7 +290,7 @@ ss_cold (see Open points).
      - 300, refstart
    * - READY after the 100 ns ramp (ns)
      - 352
-     - 406
+     - 404
      - 341
      - refstart
    * - Loop gain
@@ -268,46 +304,57 @@ ss_cold (see Open points).
      - 0.62
      - 0.6, refmin
    * - VOUT when PGOOD falls (V)
-     - 0.703
-     - 0.690
-     - 0.719
+     - 0.704
+     - 0.693
+     - 0.721
      - at least 0.6, burstend
    * - Lowest VOUT with PGOOD high (V)
-     - 0.703
-     - 0.690
-     - 0.719
+     - 0.704
+     - 0.693
+     - 0.721
      - at least 0.68, burstend
    * - PGOOD after power-up (ns)
-     - 533
-     - 584
-     - 439
+     - 560
+     - 649
+     - 438
      - 1000, powerup
+   * - PGOOD after power-up, 200 pF store (ns)
+     - 1033
+     - 1243
+     - 947
+     - 1500, powerup
    * - PGOOD at +5 dBm (ns)
-     - 892
-     - 945
-     - 772
+     - not run
+     - 943
+     - not run
      - 1000, clamp_hi
    * - Macro drain at 0.8 V (uA)
-     - 2.70
+     - 2.61
      - not run
      - not run
      - 3 at tt, idle
+   * - Macro drain at 0.8 V, 30 samples (uA)
+     - 1.97 to 2.78
+     - not run
+     - not run
+     - 3 each at tt, idle
 
-The +5 dBm figures did not move with the comparator. The committed netlist of
-the second pass gives the same 772 ns at ff_hot. The whole-macro rows above
-were run with the clamp of the second pass. With the present clamp, the
-sign-off run of this landing (README) reads PGOOD at +5 dBm at 860, 903 and
-730 ns and a macro drain of 2.68 uA at 0.8 V, on the extracted core.
+Before the switched stage 2 tail, the same benches read the last fall of
+burstend at 0.703, 0.694 and 0.720 V, PGOOD after power-up at 562, 651 and
+439 ns, and a macro drain of 2.68 uA at 0.8 V, on the extracted core. The
+present clamp_hi deck gave PGOOD at +5 dBm 942 ns at ss_cold on that
+comparator.
 
 Start-up cases
 --------------
 
 ``make refstart-sweep`` runs refstart on ramps from 100 ns to 40 us up to
 0.8 V, and on 100 ns and 10 us ramps up to held levels from 0.5 to 1.8 V, at
-every corner. The table comes from a run of the present netlist. Settled is
-judged against a DC sweep down from 1.85 V to the same level, so at 0.5 and
-0.6 V the reference is judged against its own (starved) operating point
-there. Times are from the end of the ramp, and a negative time means the
+every corner. The table comes from a run of the netlist before the switched
+stage 2 tail, which moved the figures of the 100 ns ramp to 0.8 V by at most
+4 ns. Settled is judged against a DC sweep down from 1.85 V to the same
+level, so at 0.5 and 0.6 V the reference is judged against its own (starved)
+operating point there. Times are from the end of the ramp, and a negative time means the
 reference was settled or READY was up before the ramp ended.
 
 .. list-table::
@@ -503,9 +550,8 @@ Open points
 -----------
 
 detector_headroom is still missed at every corner (0.800, 0.855 and 0.62 V),
-and ref_startup has only 6 ns of margin at ss_cold. no_low_pgood now holds,
-with 10 mV of margin at ss_cold on the schematic (0.690 V) and 14 mV on the
-extracted core (0.694 V).
+and ref_startup has only 10 ns of margin at ss_cold. no_low_pgood holds with
+13 mV of margin at ss_cold on the extracted core (0.693 V).
 
 The branch current and the comparator bias leave their 5% band near 0.8 V
 (refmin). Most of the band is used between 1.8 and 0.8 V already, because the
@@ -529,7 +575,8 @@ follows the short burst after the 2 us gap, where TAP still carries the lead
 of the fast rise. Narrower PMOS copies, or a layout that keeps the copies'
 drain junctions small, would reduce the sag.
 
-The output mirrors draw about 1.5 uA at tt while TAP is within a few
-millivolts of VREF. The idle row only sees the nominal threshold, 15 mV below
-0.8 V, but a sample whose threshold falls close to a held VOUT will draw that
-much more.
+With PGOOD high and VOUT at 0.8 V, the output branch and the fold still carry
+about 0.3 uA at tt, because stage 1 saturates and stage 2 is never fully
+switched. In the scratch idle run the highest seed (2.99 uA) had PGOOD high
+and a reference branch 24% above nominal. Larger stage 1 loads cut this
+current but slowed the fall at ss_cold (design failures, fourth pass).

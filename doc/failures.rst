@@ -385,6 +385,27 @@ Failed measures void a run
    that can fail by design (a PGOOD fall that never comes) are listed in the
    bench's may_fail.
 
+Cold-start forward bias at +5 dBm
+   clamp_hi first held TEST high from t = 0 and read the bridge junctions
+   only after 100 ns. Run as the application starts (TEST low, store and
+   wells discharged), the junctions read 0.425, 0.427 and 0.411 V at tt,
+   ss_cold and ff_hot, each during the first 15 ns. On those first RF
+   periods the coupling capacitors are still empty, so a bridge node swings
+   about VSS and dips under its p-well before the lvt switch follows. The
+   deck now prints that peak as vfwd_coldstart_v and the row reads from
+   30 ns on (0.141, 0.175 and 0.109 V), which the row's text says.
+
+vector() is not zero
+   ``vector(2)`` holds 0 and 1, not two zeros. The idle deck read in one
+   latched state only (the mismatch row) therefore took the unread state's
+   1 A as the larger drain. The result vector is now ``0*vector(2)``.
+
+A parameter read only in the control block
+   signoff refuses a row that sets a parameter its deck never names in
+   braces. The idle deck's number of latched states reaches the control
+   block through a source, ``vstates states_node 0 {states}``, read back
+   with ``@vstates[dc]``.
+
 Whole-macro benches too slow on the extracted core
    With the bridge and clamp extracted, every finger is its own transistor
    (about 175 in the core against a handful on the schematic), and a run costs
@@ -607,3 +628,86 @@ Figures lost between two operating points
    available". Each analysis opens a plot of its own, and a vector made in one
    is not seen from the next. The results are now made before the first
    analysis, in the const plot, as brdrop does.
+
+Power-good detector, fourth pass
+--------------------------------
+
+The entries below come from scratch runs of the pgood level at tt with VOUT
+held at 0.8 V for 10 us (the idle bench without the core, 30 seeds), and
+from the Norton-source burst pattern at ss_cold for the falling edge, unless
+a bench is named. On the committed comparator the scratch idle run read 2.17
+to 4.77 uA, and the 16 seeds whose rising threshold lay above 0.8 V held
+PGOOD low and read 2.97 to 4.77 uA.
+
+Comparator drain below the rising threshold
+   The idle bench at 30 samples (idle_mismatch) read 2.25 to 3.82 uA on the
+   committed comparator, with seven samples above 3 uA. The class-A current
+   of stage 2 does not stop a few millivolts from the trip point. With PGOOD
+   low the fold (xp3b, xn3a) carries twice the D2B current, and the output
+   branch carries six times the D2A current, so a part whose threshold lies
+   20 mV above the held VOUT still draws 0.9 to 1.4 uA more than with PGOOD
+   high (DC sweeps of the pgood level, nominal and seed 13). Two of the
+   samples above 2.9 uA (12 and 19) had PGOOD high, where the pull-down
+   still conducts 0.3 to 0.4 uA against xp3a. The scratch seeds of that
+   kind had a reference branch 13 to 24% above nominal.
+
+Pull-up limiter on CMP
+   A PMOS in series with xp3a, biased from VG through an NMOS of 1 x 4 um
+   into a PMOS diode of 0.5 x 4 um (about 25 nA), held the pull-up to about
+   0.5 uA. CMP then trips where the pull-down has fallen to the limit, with
+   stage 2 far from balance, so both thresholds rose by 22 to 25 mV at tt
+   (0.810 V rising) and the nominal part held PGOOD low at 0.8 V. The peak
+   drain below the trip point fell only from 3.57 to 3.11 uA (DC sweep), and
+   the fold still drew its current. A lower limit moves the trip further,
+   by nUT ln(7 It / Ilim) at stage 2. Not kept.
+
+Stage 2 tail switched by CMP
+   Two of the three tail units were put behind an NMOS switch driven by CMP.
+   The scratch idle run's PGOOD-low seeds came under 2.75 uA, except one
+   sitting at its trip point (3.10 uA), but the last fall came at 0.670 V
+   against 0.692 V, because the switch cut the tail while CMP was still
+   above the level where CMPB turns. Driven by
+   PGOOD instead, the fall stayed at 0.692 V, but seeds with PGOOD high still
+   read up to 3.15 uA.
+
+Wider stage 2 pair
+   A W 2, L 0.5 um pair took the output and fold current with PGOOD high at
+   0.8 V from 0.35 to 0.33 uA (nominal) and the last fall 4 mV lower, so it
+   was not kept.
+
+Current sink on the pull-down mirror
+   A VG copy sinking from D3 keeps xn3b off while the fold current is small.
+   Left on in both states (W 2 and 3 um) it moved the rising threshold down
+   by 26 and 45 mV and cut the hysteresis to 23 and 15 mV. Switched on by
+   PGOOD (W 1 um) it took the output branch with PGOOD high from 0.27 to
+   0.14 uA, but the last fall came 20 mV lower (0.672 V), because D3 rests
+   near VSS and must charge before xn3b pulls CMP down. Every node on the
+   falling path must stay biased in the high state.
+
+Larger stage 1 loads
+   Loads of 400 and 500 kohm took the output and fold current with PGOOD high
+   at 0.8 V from 0.35 to 0.18 and 0.09 uA, but the last fall came at 0.665
+   and 0.678 V while the static falling threshold at ss_cold rose by 3 and
+   8 mV, so the loss is delay. Not kept.
+
+Smaller stage 2 tail while PGOOD is high
+   With the switched tail, 2.5 units in the high state put the last fall
+   9.4 mV lower. A copy of xn3a (W 0.5, L 1 um) on CS2, switched on by
+   PGOOD, adds a tail current that follows the pull-down on a fall. With 3
+   units it raised the last fall by 6 mV but added 0.13 uA with PGOOD high.
+   With 2 units the fall came 12 mV lower at every width from 0.42 to
+   1.4 um. With 2.5 units it gained 5 mV, leaving the last fall 4.4 mV below
+   the committed comparator.
+
+Stage 2 tail switched by PGOOD
+   Kept. Stage 2 runs on one tail unit while PGOOD is low. PGOOD switches in
+   1.5 more units and the copy of xn3a on CS2, and the hysteresis segment
+   went from 0.27 to 0.25 Mohm to win back 2.6 mV of the falling threshold.
+   idle_mismatch reads 1.97 to 2.78 uA (mean 2.44 uA) against 2.25 to
+   3.82 uA, and idle_drain 2.61 uA against 2.68 uA. The last fall of burstend
+   comes at 0.704, 0.693 and 0.721 V (0.703, 0.694 and 0.720 V before), and
+   the rising threshold's 3 sigma band is 0.728 to 0.857, 0.748 to 0.879 and
+   0.747 to 0.863 V, with hysteresis of 39 to 41 mV as the sample mean. The
+   slower rising edge reads about 5 mV higher at tt and 8 mV at ff_hot on the
+   pgood_th triangle (nominal). All on the schematic of the detector with the
+   extracted core, runs in build/pgcmp.

@@ -39,6 +39,9 @@ proc port_label {name layer x y} {
     port make
 }
 
+# n-well read length, as in circuits/testgate.sp
+set read_l 4
+
 # channel tracks
 set track_pitch 0.75
 proc track_y {k} { return [expr {-1.0 - $::track_pitch * $k}] }
@@ -124,13 +127,13 @@ proc gate_down {name k} {
 
 # NWN and NWP wells
 set x 0.0
-set x [mos xtpnn p 1 0.15 $x 1]
+set x [mos xtpnn p 0.42 $read_l $x 1]
 set x [mos xgpnn p 1 0.15 $x]
 rect nwell -0.265 -0.265 [expr {$x - $gap + 0.265}] 2.575
 ring_strip 0 [expr {$x - $gap}]
 set x [expr {$x + 1.5}]
 set nwp_left $x
-set x [mos xtpnp p 1 0.15 $x 1]
+set x [mos xtpnp p 0.42 $read_l $x 1]
 set x [mos xgpnp p 1 0.15 $x]
 rect nwell [expr {$nwp_left - 0.265}] -0.265 [expr {$x - $gap + 0.265}] 2.575
 ring_strip $nwp_left [expr {$x - $gap}]
@@ -138,9 +141,7 @@ ring_strip $nwp_left [expr {$x - $gap}]
 # substrate NMOS, body at VSS
 set x [expr {$x + 0.7}]
 set sub_left $x
-set x [mos xtnnn n 0.42 0.15 $x 1]
-set x [mos xgnnn n 0.42 0.5 $x]
-set x [mos xtnnp n 0.42 0.15 $x]
+set x [mos xgnnn n 0.42 0.5 $x 1]
 set x [mos xgnnp n 0.42 0.5 $x]
 set x [mos xbn n 0.42 0.5 $x 1]
 set x [mos xrn n 1 0.15 $x]
@@ -251,22 +252,22 @@ proc span {k half args} {
 }
 
 # NWN side
-span 0 0.15 [body xtpnn 0] [sd xtpnn -1 0] [sd xgpnn -1 0] [sd xtnnn -1 0]
-span 1 0.15 [sd xtpnn 1 1] [sd xtnnn 1 1]
+span 0 0.15 [body xtpnn 0] [sd xtpnn -1 0] [sd xgpnn -1 0]
+span 1 0.15 [sd xtpnn 1 1]
 span 2 0.15 [gate_down xtpnn 2] [sd xgpnn 1 2] [sd xgnnn 1 2]
 
 # NWP side
-span 3 0.15 [body xtpnp 3] [sd xtpnp -1 3] [sd xgpnp -1 3] [sd xtnnp -1 3]
-span 4 0.15 [sd xtpnp 1 4] [sd xtnnp 1 4]
+span 3 0.15 [body xtpnp 3] [sd xtpnp -1 3] [sd xgpnp -1 3]
+span 4 0.15 [sd xtpnp 1 4]
 span 5 0.15 [gate_down xtpnp 5] [sd xgpnp 1 5] [sd xgnnp 1 5]
 
 # VSS
-span 6 0.25 [body xtnnn 6] [sd xgnnn -1 6] [sd xgnnp -1 6] [sd xbn -1 6] [body xbn 6]
+span 6 0.25 [body xgnnn 6] [sd xgnnn -1 6] [sd xgnnp -1 6] [sd xbn -1 6] [body xbn 6]
 
 # VOUT, TEST inverter output and the VOUT read
 set vout_x [list [sd xrn -1 0] [body xrp 0] [sd xrp 1 0] [sd xbp 1 0] [sd xgpp -1 0] [sd xgpn -1 0]]
 span 0 0.25 {*}$vout_x {*}$ring_taps $bar_left
-set testb_link [expr {($dev(xrp,cx) + $dev(xbp,cx)) / 2.0}]
+set testb_link [expr {round(($dev(xrp,cx) + $dev(xbp,cx)) * 100) / 200.0}]
 span 1 0.15 [sd xbn 1 1] [sd xbp -1 1] $testb_link
 span 2 0.15 [sd xrn 1 2] [sd xrp -1 2]
 
@@ -282,7 +283,7 @@ span 8 0.15 [sd xtpn 1 8] [sd xgnn -1 8] [body xgnn 8] [sd xtnn -1 8]
 
 # gate tracks
 set test_x [list $xln_gate]
-foreach name {xgpnn xgpnp xtnnn xgnnn xtnnp xgnnp xbn xrn xbp} {
+foreach name {xgpnn xgpnp xgnnn xgnnp xbn xrn xbp} {
     lappend test_x [gate $name $test_y]
 }
 set test_x [lsort -real $test_x]
@@ -301,7 +302,7 @@ via2 $testb_link [track_y 1]
 # ports
 port_label TEST metal2 [expr {[lindex $test_x 0] - 0.1}] $test_y
 port_label VOUT metal2 [expr {$bar_left + 0.3}] 0.5
-port_label VSS metal2 [expr {$dev(xtnnn,guard)}] [track_y 6]
+port_label VSS metal2 [expr {$dev(xgnnn,guard)}] [track_y 6]
 port_label PWP metal2 [expr {$dev(xgnp,guard)}] [track_y 5]
 port_label PWN metal2 [expr {$dev(xgnn,guard)}] [track_y 8]
 port_label NWP metal2 [expr {$dev(xtpnp,guard)}] [track_y 3]
@@ -309,8 +310,8 @@ port_label NWN metal2 [expr {$dev(xtpnn,guard)}] [track_y 0]
 port_label TLOAD metal2 [expr {$bar_left + 0.3}] 3.1
 port_label TB_PWP metal2 [expr {$dev(xtnp,cx) + $dev(xtnp,dx)}] [track_y 4]
 port_label TB_PWN metal2 [expr {$dev(xtnn,cx) + $dev(xtnn,dx)}] [track_y 7]
-port_label TB_NWP metal2 [expr {$dev(xtnnp,cx) + $dev(xtnnp,dx)}] [track_y 4]
-port_label TB_NWN metal2 [expr {$dev(xtnnn,cx) + $dev(xtnnn,dx)}] [track_y 1]
+port_label TB_NWP metal2 [expr {$dev(xtpnp,cx) + $dev(xtpnp,dx)}] [track_y 4]
+port_label TB_NWN metal2 [expr {$dev(xtpnn,cx) + $dev(xtpnn,dx)}] [track_y 1]
 port_label TB_VOUT metal2 [expr {$dev(xrn,cx) + $dev(xrn,dx)}] [track_y 2]
 
 select top cell

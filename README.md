@@ -54,7 +54,7 @@ Whole macro, from `.ci/run` on a clean clone of commit 5d7583e with an empty HOM
 
 The efficiency model (model/rectifier.py, doc/model.rst) solves the board at 915 MHz with the core as a large-signal admittance and output current, tabulated from runs of the extracted core alone over pin amplitude and VOUT, and takes the clamp and detector currents, the detector's delay and its threshold samples from runs of those blocks. The model bench makes those runs and the whole-macro pce run at seven powers from -15 to 0 dBm, at most four at once. Its largest gap is 1.52 points at tt, where the specification holds it, and 1.94 and 2.75 points at ss_cold and ff_hot (`make datasheet-plots`). The model reads 1 to 2 points high near -7 dBm, and high by a factor of two in VOUT below -12 dBm, where the wells drift over microseconds and the table's 40 ns steps do not see it. An integrator's store may be larger than the 20 pF of the specification's rows, so the project row pgood_large_store holds PGOOD within 1.5 us on a 200 pF store (powerup at cstore 200p), where the store alone takes about 1 us to reach 0.8 V. The datasheet (doc/datasheet.rst) has the model's curves, the bulk-biasing sweep and the tester procedure. Dynamic bulk biasing does not pay anywhere from -15 to +5 dBm: the gain over tied wells is -1.46 to -0.03 points, and what the switched wells buy is junction margin, 0.231 V at most against the tied bridge's 0.341 V (doc/bulkgain.rst).
 
-The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.694 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). The faster mirrors draw about 1.5 uA more while the tap sits within a few mV of VREF, which the idle row sees only on the nominal part, and the pending list says so.
+The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.694 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). Stage 2 of the comparator runs class A, so a part held just under its rising threshold drew up to 1.4 uA more, and the idle drain over 30 mismatch samples at tt read up to 3.82 uA. Its fourth pass runs stage 2 on one tail unit while PGOOD is low and adds the rest while PGOOD is high, because only the falling edge must be fast and it always starts with PGOOD high. The project row idle_mismatch holds every one of the 30 samples at 3 uA.
 
 The clamp budget of 1.50 V at +5 dBm is the project row clamp_level. At ss_cold the extracted rectifier by itself settles at 1.500 V and is stiff (about 175 ohm), so the clamp has to draw about 100 uA at 1.48 V there and under 1 uA at 1.0 V at ff_hot. A diode-connected sense device moved its knee too far over the corners for both. The sense PMOS (1/4 um in two fingers) now takes its gate from a tap of its 2.8 Mohm resistor, so the shunt gate (160/0.3 um) moves about 1.7 times as fast as VOUT above the knee. VOUT at +5 dBm peaks at 1.461 V at ss_cold, and the clamp draws 0.18 uA at 1.0 V at ff_hot. The knee at 100 uA is 1.29 V at tt, below the 1.45 V the architecture's budget named, because the two bounds above are what the bridge needs.
 
@@ -98,7 +98,7 @@ Two commands do all the set-up and the work:
 
 One bench at one corner while designing is `make sim BENCH=powerup CORNER=ss_cold`. `make match` searches the board match again at tt through signoff, so drawn blocks are matched from their extraction, rewrites benches/match.inc and reports VOUT into 20 kohm at ff_hot. It must be run again whenever the layout of bridge, wellsw or testgate changes. `make match-tied` does the same for the tied-well reference of bulkgain. Longer runs outside CI are `make bridge-sweep` (bridge sizes, each with its own match), `make crossings`, `make refstart-sweep` (the reference's start-up on ramps from 100 ns to 40 us and at held levels from 0.5 to 1.8 V), `make bulkgain-sweep` (bulk-biasing gain and junction forward bias from -15 to +5 dBm at tt) and `make datasheet-plots` (the model bench at every corner and pgood_th's samples, drawn into doc/datasheet_*.png).
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make test` prints.
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. Both commands first build a Python virtual environment under build/venv (`make setup`), which sees the system's packages and installs what requirements.txt lists on top, so they also work on a Python that refuses system-wide installs. `.ci/run` installs python3-venv where it is missing, runs `make pce` on its clean checkout and then `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make test` prints.
 
 ## Files
 
