@@ -130,9 +130,10 @@ detunes the match.
 Electrical characteristics
 --------------------------
 
-The figures are from ``.ci/run`` on a clean clone of commit 5d7583e with an
-empty HOME (the commits after it change documents only). The whole-macro
-configuration ended SIGNOFF OPEN with 22 of 24 specification items passed and every miss on the pending list, and the four
+The figures are from ``.ci/run`` on a clean clone of commit a201c4f with an
+empty HOME (the commits after it change documents and the pending list's
+wording only). The whole-macro configuration ended SIGNOFF OPEN with 24 of 27
+specification items passed and every miss on the pending list, and the six
 drawn blocks' configurations ended SIGNOFF PASS. The corners are tt (27 C),
 ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low).
 Extracted means that the drawn blocks were simulated from their Magic
@@ -146,36 +147,39 @@ the project's own, or a drawn block's own row judged on that block alone.
    :header: "Parameter", "Limit", "Row", "tt", "ss_cold", "ff_hot", "Source", "State"
    :widths: 30, 10, 9, 8, 8, 8, 14, 13
 
-   "PCE at -7 dBm into 2 kohm (%)", "at least 30", "specification", "36.3", "30.5", "39.2", "extracted core", "met"
-   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "562", "651", "439", "extracted core, detector schematic", "met"
-   "PGOOD rising threshold, 3 sigma (V)", "0.68 to 0.92", "specification", "0.720 to 0.861", "0.740 to 0.887", "0.737 to 0.863", "schematic", "met"
-   "Idle drain at 0.8 V, no RF (uA)", "at most 3 at tt", "specification", "2.68", "not judged", "not judged", "extracted core, detector schematic", "met"
-   "VOUT at +5 dBm into 20 kohm (V)", "at most 1.95", "specification", "1.40", "1.46", "1.31", "extracted core", "met"
-   "Well error on the test bus (mV)", "at most 50", "specification", "1.7", "3.7", "7.5", "extracted core", "met"
-   "VOUT settled at -7 dBm into 20 kohm (V)", "at least 0.8", "specification", "1.01", "1.08", "0.91", "extracted core", "met"
-   "Reference settled after a 100 ns ramp (ns)", "at most 300", "specification", "225", "294", "136", "schematic", "met"
+   "PCE at -7 dBm into 2 kohm (%)", "at least 30", "specification", "36.2", "30.4", "38.8", "extracted core", "met"
+   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "560", "649", "438", "extracted core, detector schematic", "met"
+   "PGOOD rising threshold, 3 sigma (V)", "0.68 to 0.92", "specification", "0.728 to 0.857", "0.748 to 0.879", "0.747 to 0.863", "schematic", "met"
+   "Idle drain at 0.8 V, no RF (uA)", "at most 3 at tt", "specification", "2.61", "not judged", "not judged", "extracted core, detector schematic", "met"
+   "VOUT at +5 dBm into 20 kohm (V)", "at most 1.95", "specification", "1.39", "1.46", "1.31", "extracted core", "met"
+   "Well error on the test bus (mV)", "at most 50", "specification", "1.7", "3.7", "7.6", "extracted core", "met"
+   "VOUT settled at -7 dBm into 20 kohm (V)", "at least 0.8", "specification", "1.00", "1.07", "0.91", "extracted core", "met"
+   "Reference settled after a 100 ns ramp (ns)", "at most 300", "specification", "223", "290", "136", "schematic", "met"
    "Reference settled after a 10 us ramp (ns)", "at most 300", "specification", "0", "0", "0", "schematic", "met"
-   "Reference loop gain", "at most 0.8", "specification", "0.41", "0.42", "0.35", "schematic", "met"
-   "Model against transistor PCE, -15 to 0 dBm (points)", "at most 3 at tt", "specification", "1.52", "not judged", "not judged", "model against extracted core", "met"
-   "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.3", "not judged", "not judged", "extracted core", "unmet"
+   "Reference loop gain, largest over VOUT 0.6 to 1.8 V", "at most 0.8", "specification", "0.41", "0.42", "0.35", "schematic", "met"
+   "Model against transistor PCE, -15 to 0 dBm (points)", "at most 3 at tt", "specification", "1.72", "not judged", "not judged", "model against extracted core", "met"
+   "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.2", "not judged", "not judged", "extracted core", "unmet"
    "PCE gain over tied wells (points)", "at least 3 at tt", "stretch", "-0.99", "not judged", "not judged", "extracted core", "unmet"
-   "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.5", "not judged", "not judged", "extracted core", "met"
-   "VOUT settled at -7 dBm into 20 kohm, light load (V)", "at least 0.95", "project", "1.01", "1.08", "0.914", "extracted core", "open"
+   "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.4", "not judged", "not judged", "extracted core", "met"
+   "Idle drain at 0.8 V, each of 30 mismatch samples (uA)", "at most 3 at tt", "project", "1.97 to 2.78", "not judged", "not judged", "extracted core, detector schematic", "met"
+   "VOUT settled at -7 dBm into 20 kohm, light load (V)", "at least 0.95", "project", "1.00", "1.07", "0.910", "extracted core", "open"
    "Bridge junction forward bias at -7 dBm (V)", "at most 0.3", "project", "0.21", "0.28", "0.23", "extracted core", "met"
-   "Bridge junction forward bias at +5 dBm (V)", "at most 0.3", "project", "0.08", "0.10", "0.06", "extracted core", "met"
-   "VOUT at +5 dBm, clamp budget (V)", "at most 1.50", "project", "1.399", "1.461", "1.314", "extracted core", "met"
-   "Largest device voltage at +5 dBm (V)", "at most 1.95", "project", "1.84", "1.86", "1.85", "extracted core", "met"
-   "PGOOD delay with a 200 pF store, -7 dBm, 20 kohm (ns)", "at most 1500", "project", "1033", "1245", "949", "extracted core, detector schematic", "met"
-   "PGOOD delay at +5 dBm (ns)", "at most 1000", "project", "860", "903", "730", "extracted core, detector schematic", "met"
-   "VOUT at PGOOD's fall after a burst (V)", "at least 0.6", "project", "0.703", "0.694", "0.720", "extracted core, detector schematic", "met"
-   "Lowest VOUT with PGOOD high over re-bursts (V)", "at least 0.68", "project", "0.703", "0.694", "0.720", "extracted core, detector schematic", "met"
+   "Bridge junction forward bias at +5 dBm, from 30 ns (V)", "at most 0.3", "project", "0.120", "0.173", "0.069", "extracted core", "met"
+   "Bridge junction forward bias from TEST's rise, readers at 0 V, -7 and +5 dBm (V)", "at most 0.3", "project", "0.220", "0.299", "0.265", "extracted core", "met"
+   "VOUT at +5 dBm, clamp budget (V)", "at most 1.50", "project", "1.394", "1.457", "1.308", "extracted core", "met"
+   "Largest device voltage at +5 dBm (V)", "at most 1.95", "project", "1.83", "1.84", "1.83", "extracted core", "met"
+   "Forcing current of a bridge node in TEST (mA)", "at most 10", "project", "9.46", "8.28", "10.71", "extracted core", "open"
+   "PGOOD delay with a 200 pF store, -7 dBm, 20 kohm (ns)", "at most 1500", "project", "1033", "1243", "947", "extracted core, detector schematic", "met"
+   "PGOOD delay at +5 dBm (ns)", "at most 1000", "project", "904", "943", "803", "extracted core, detector schematic", "met"
+   "VOUT at PGOOD's fall after a burst (V)", "at least 0.6", "project", "0.704", "0.693", "0.721", "extracted core, detector schematic", "met"
+   "Lowest VOUT with PGOOD high over re-bursts (V)", "at least 0.68", "project", "0.704", "0.693", "0.721", "extracted core, detector schematic", "met"
    "READY before a settled reference, 100 ns and 10 us ramps", "none", "project", "none", "none", "none", "schematic", "met"
    "Lowest VOUT with the detector within 5% (V)", "at most 0.6", "project", "0.800", "0.855", "0.62", "schematic", "open"
-   "TB_VOUT against VOUT at -7 dBm, TEST high (mV)", "at most 5", "project", "0.001", "0.003", "0.014", "extracted core", "met"
+   "TB_VOUT against VOUT at -7 dBm, TEST high (mV)", "at most 5", "project", "0.001", "0.002", "0.003", "extracted core", "met"
    "Bridge, RF node above VOUT at 200 uA, VOUT 0.4 V (mV)", "at most 422", "block", "303", "385", "187", "extracted bridge (rc)", "met"
    "Well switches, well against its terminal in TEST's forced states (mV)", "at most 30", "block", "0.29", "1.88", "7.48", "extracted well switches", "met"
    "Clamp, current at VOUT 1.0 V (uA)", "under 1", "block", "0.052", "0.030", "0.18", "extracted clamp", "met"
-   "Test gates, TB line against its node, TEST high (mV)", "at most 5", "block", "0.001", "0.002", "0.001", "extracted test gates", "met"
+   "Test gates, TB line against its node, TEST high (mV)", "at most 5", "block", "0.123", "0.200", "0.079", "extracted test gates", "met"
    "Coupling capacitors, series capacitance of each side at 915 MHz (pF)", "at least 3.0", "block", "3.83", "4.27", "3.41", "extracted coupling capacitors", "met"
    "Test load, resistance at 0.7 mA (kohm)", "1.66 to 2.36", "block", "2.004", "2.247", "1.753", "extracted test load (rc)", "met"
 
@@ -189,6 +193,12 @@ procedure below bounds it.
 
 Main curves
 -----------
+
+The three datasheet plots and the power-up waveform were made on the netlists
+of commit 5d7583e (``make datasheet-plots``, ``make plots``), before the
+comparator got its switched tail, which moved the threshold means by 1 to
+5 mV, and before the coupling capacitors and test gates were redrawn, which moved PCE by 0.05
+to 0.4 points. They were not made again for this landing.
 
 .. image:: datasheet_pce.png
    :alt: PCE against input power at three corners
@@ -234,8 +244,11 @@ threshold samples from runs of those blocks. Its equations and limits are in
 the efficiency model document. The model bench runs those block runs and the
 whole macro at seven input powers and compares the two.
 
-The figures are from ``make datasheet-plots`` on this landing's netlists (model
-bench at each corner, extracted core). The PGOOD delays were computed again
+The figures are from ``make datasheet-plots`` on the netlists of commit
+5d7583e (model bench at each corner, extracted core), before the coupling
+capacitors and test load were drawn and the comparator got its switched tail.
+On the netlists of commit a201c4f, CI's model bench gives a largest gap of
+1.72 points at tt. The PGOOD delays were computed again
 from that run's saved parameters after the start-up formula was corrected
 (design failures, efficiency model).
 

@@ -224,6 +224,17 @@ N-well gate inverter rails
    An n-well gate inverter between VOUT and the well left the read PMOS only
    0.3 V of drive in TEST. The inverter runs between the well and VSS.
 
+N-well reads pulled the wells under VOUT at TEST entry
+   Raising TEST with RF on and the readers at 0 V (tbentry), the n-well
+   transmission gates shared each 10 pF reader with a well of a few tens of
+   fF. At the end of the 10 ns TEST edge the n-wells sat 0.71 to 0.88 V under
+   VOUT at every corner and power, forward-biasing the bridge PMOS source
+   junctions. Each n-well read is now one PMOS of 0.42/4 um with no NMOS
+   half. It passes about 0.3 uA into a reader at 0 V, and the wells stay
+   within 53 to 107 mV of VOUT. The price is a slow read (about 40 us to
+   charge the reader) that works only with the well above about 0.7 V, so at
+   -7 dBm in TEST, where VOUT sits at 0.35 V, the n-well lines do not read.
+
 Power-good detector
 -------------------
 

@@ -85,9 +85,12 @@ also runs the pce deck, the whole macro on its board into 2 kohm, at -15, -12,
 -9, -7, -5, -3 and 0 dBm, and prints the largest gap as ``model.pce_err_pts``.
 The -15 dBm run ends at 3 us rather than 1.2 us, because its VOUT of about
 11 mV takes about 2.5 us to settle. The figures below are from
-``make datasheet-plots``, which ran the bench at all three corners on this
-landing's netlists, with the drawn core extracted. The specification holds the
-gap at tt only.
+``make datasheet-plots``, which ran the bench at all three corners on the
+netlists of commit 5d7583e, with the drawn core extracted, before the coupling
+capacitors and test load were drawn, the n-well reads were changed and the
+comparator got its switched tail. The specification holds the gap at tt
+only. On the netlists of commit a201c4f, CI's model bench gives 37.87% against
+36.17% at -7 dBm and a largest gap of 1.72 points at tt.
 
 .. list-table::
    :header-rows: 1
