@@ -44,7 +44,6 @@ let pwn = xdut.pwn
 let nwp = xdut.nwp
 let nwn = xdut.nwn
 linearize vout test rfpb rfnb pwp pwn nwp nwn tb_pwp tb_pwn tb_nwp tb_nwn tb_vout
-let tend = time[length(time) - 1]
 
 * TEST edge, where it passes 0.18 V (10% of the tester's 1.8 V)
 let t_edge = vecmin(time + 1*(test lt 0.18))
@@ -66,28 +65,6 @@ while (k + 2)*50n < t_edge
 end
 let t_settle_ns = 1e9*t_settle
 echo "VOUT settled at $&vset V, within 1% from $&t_settle_ns ns"
-
-* settling after the edge, for VOUT and each reader against its last 50 ns
-let final = time ge tend - 50n
-let vfinal = mean(vout*final)/mean(final)
-let late = (time ge tend - 500n) and (time lt tend - 250n)
-let latest = time ge tend - 250n
-foreach name vout tb_vout tb_nwp tb_nwn tb_pwp tb_pwn
-  let wave = $name
-  let level = mean(wave*final)/mean(final)
-  let drift = mean(wave*latest)/mean(latest) - mean(wave*late)/mean(late)
-  let t_settle = t_edge
-  let k = 0
-  while t_edge + (k + 2)*100n < tend
-    let win = (time ge t_edge + k*100n) and (time lt t_edge + (k + 1)*100n)
-    if abs(mean(wave*win)/mean(win) - level) > 0.01*vfinal
-      let t_settle = t_edge + (k + 1)*100n
-    end
-    let k = k + 1
-  end
-  let t_after_ns = 1e9*(t_settle - t_edge)
-  echo "$name ends at $&level V, within 1% of VOUT from $&t_after_ns ns after TEST, moving $&drift V in its last 250 ns"
-end
 
 * entry transient
 let nwell_under = vecmax(max(vout - nwp, vout - nwn) - 10*before)
