@@ -130,9 +130,9 @@ detunes the match.
 Electrical characteristics
 --------------------------
 
-The figures are from ``.ci/run`` on a clean clone of commit a201c4f with an
-empty HOME (the commits after it change documents and the pending list's
-wording only). The whole-macro configuration ended SIGNOFF OPEN with 24 of 27
+The figures are from ``.ci/run`` on a clean clone of commit f9d27b9 with an
+empty HOME (the commit after it changes documents and one row's description
+only). The whole-macro configuration ended SIGNOFF OPEN with 24 of 27
 specification items passed and every miss on the pending list, and the six
 drawn blocks' configurations ended SIGNOFF PASS. The corners are tt (27 C),
 ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low).

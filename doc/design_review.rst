@@ -370,7 +370,7 @@ RV23.
        drop.
      - serious
      - Open. With the coupling capacitors drawn it reads 30.41% at ss_cold
-       (pce, CI run of a201c4f). The aim is 31.0% at ss_cold and 30.5% at every
+       (pce, CI run of f9d27b9). The aim is 31.0% at ss_cold and 30.5% at every
        crossing.
      - pce at ss_cold and at the crossings
    * - RV18
@@ -382,7 +382,7 @@ RV23.
        once VOUT has settled and releases it at 2 us. Every figure covers
        both. VOUT peaks at 1.394, 1.457 and 1.308 V and stress at 1.834,
        1.841 and 1.830 V (tt, ss_cold, ff_hot, extracted core, CI run of
-       a201c4f). The junctions read 0.41 to 0.43 V during the first 15 ns,
+       f9d27b9). The junctions read 0.41 to 0.43 V during the first 15 ns,
        while the coupling capacitors charge (printed as vfwd_coldstart_v and
        listed as open), and 0.120, 0.173 and 0.069 V from 30 ns on, the
        window that vfwd_clamp states.

@@ -21,7 +21,7 @@ gisbulkrect is a 915 MHz RF-to-DC rectifier macro in SKY130 that supplies the al
 
 The coupling capacitors, the bridge, the well switches, the clamp, the test gates and the test load are drawn (doc/layout.png), and every whole-macro figure below simulates their Magic extraction (capacitance only) with the kit's models. The detector is still a schematic, and the level files hold the estimated loads of the wires between cells. The corners are tt (27 C), ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low). Rows marked open are on signoff/pending with their reason.
 
-Whole macro, from `.ci/run` on a clean clone of commit a201c4f with an empty HOME (SIGNOFF OPEN, 24 of 27 spec items passed, every miss on the pending list, the bridge fault caught). The commits after it change documents and the pending list's wording only. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
+Whole macro, from `.ci/run` on a clean clone of commit f9d27b9 with an empty HOME (SIGNOFF OPEN, 24 of 27 spec items passed, every miss on the pending list, the bridge fault caught). The commit after it changes documents and one row's description only. The run of a201c4f before it, whose netlists and rows are the same, gave every figure the same. pgood_th has 30 mismatch samples a corner and the range is mean plus or minus 3 sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The layout plot is made by `make layout-plot` (doc/layout_plot.py). The two wave
 
 Each block's shortest bench was also run once at the four crossings that the corners miss (ss hot, ff cold, and each process with its passives flipped), with `make crossings` on the netlists of this landing (doc/crossings.rst). At ff_cold and ss_rclow (0 C with low resistors) the reference takes 358 and 548 ns to settle against 300 ns, and READY rises before it has settled. That case is on the pending list. PCE at ss with low passives reads 30.01%, the thinnest margin found. `make refstart-sweep` shows the reference starting on every ramp from 100 ns to 40 us and at every held level from 0.5 to 1.8 V, with READY early in two cases that are listed too.
 
-The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on that clean clone, with the locked limits beside it and an empty HOME, took 52 minutes on 8 cores (325 CPU minutes), with four ngspice runs of other work beside it for about its first 20 minutes, and lock passed in every configuration. It runs `make pce` first, which printed 36.17% at tt. The whole-macro configuration took 47 minutes (spec 2657 s, then the bridge fault's three pce runs in 181 s). This landing added the idle drain over 30 samples (about 70 s a sample), tbentry (six runs of 2.5 us, 10 to 18 minutes each) and the six-level refloop. The model bench took about 70 CPU minutes in the previous landing's CI, against the 10 minutes the plan allowed it. Its -15 dBm pce run alone takes 3 us of simulated time, because VOUT there settles over about 2.5 us.
+The drawn bridge and clamp are simulated finger by finger, so the whole-macro benches run three to four times slower than on the schematic. powerup and burstend now take their largest time step at 50 ps, which reads VOUT 1.6 mV lower than 20 ps at tt. burstend's first burst is 1.5 us. `.ci/run` on that clean clone, with the locked limits beside it and an empty HOME, took 45 minutes on 8 cores, and lock passed in every configuration. It runs `make pce` first, which printed 36.17% at tt, and `make pce` run again on that clone afterwards took 2 min 40 s. The whole-macro configuration took 41 minutes (spec 2285 s, then the bridge fault's three pce runs in 169 s). This landing added the idle drain over 30 samples (about 70 s a sample), tbentry (six runs of 2.5 us, 10 to 18 minutes each) and the six-level refloop. The model bench took about 70 CPU minutes in the previous landing's CI, against the 10 minutes the plan allowed it. Its -15 dBm pce run alone takes 3 us of simulated time, because VOUT there settles over about 2.5 us.
 
 ## Using it
 
