@@ -13,12 +13,13 @@ xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * stage 1: native pair at VREF's level, resistive loads, tail mirrored from VG
 * ST1 reads the tail current for refmin (drop on RT1)
+* Tail units are 2 x 1 um like xm1 in pgref, since every gate on VG slows the reference's start-up.
 xn1a D1A TAP CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1b D1B VREF CS1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrl1a VOUT D1A VSS sky130_fd_pr__res_high_po w=0.35 l=321 $ 300 kohm
 xrl1b VOUT D1B VSS sky130_fd_pr__res_high_po w=0.35 l=321
 xc1 CS1 VG CT1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native cascode holds the tail's drain near VG
-xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 units, so stage 1 settles in 4 ns at ss_cold
+xt1 CT1 VG ST1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 units, so stage 1 settles in 4 ns at ss_cold
 xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm
 
 * stage 2: lvt pair on stage 1's outputs, PMOS diode loads, mirrored push-pull output
@@ -28,9 +29,9 @@ xrt1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm
 * falling edge is fast, and it always starts with PGOOD high.
 xn2a D2A D1B CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2b D2B D1A CS2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit, enough for the slow rising edge
+xt2 CS2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit, enough for the slow rising edge
 xs2 CS2 PGOOD T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2s T2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 units more while PGOOD is high; with 1 unit the last fall came 8 mV lower at ss_cold
+xt2s T2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 units more while PGOOD is high; with 1 unit the last fall came 8 mV lower at ss_cold
 xp2a D2A D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b D2B D2B VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp3a CMP D2A VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6:1, so CMP slews in 4 ns at ss_cold

@@ -181,3 +181,91 @@ detector, so the bridge is drawn at 160/24/12/1, the best PCE at ss_cold with
 the junction row met. Its light-load level of 0.92 V stays on the pending list.
 The netlist now uses the drawn junction areas (0.33 um between gates), and the
 figures of this size on the drawn core are in the README.
+
+Margin on the drawn core
+------------------------
+
+With the whole core drawn, PCE at ss_cold had 0.41 points of margin
+(30.41%), and the ss_rclow crossing read 30.0%. The candidates below were
+each given their own match at tt and run on the extracted core. Widths are
+written as above, and the lvt rows use pfet_01v8_lvt at L 0.35 um for the
+PMOS. The forward bias is again the largest over the bridge junctions in pce
+at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes and layout
+     - PCE tt
+     - PCE ss_cold
+     - PCE ff_hot
+     - VOUT 20 kohm, ff_hot
+     - Forward bias, ss_cold
+   * - 160/24/12/1, full-strip metal1 (as drawn before)
+     - 36.4%
+     - 30.4%
+     - 38.9%
+     - 0.910 V
+     - 0.282 V
+   * - 160/24/12/1, half-strip metal1
+     - 36.5%
+     - 30.7%
+     - not run
+     - 0.914 V
+     - 0.284 V
+   * - 160/24/10/1
+     - 36.5%
+     - 31.2%
+     - 39.4%
+     - 0.914 V
+     - 0.318 V
+   * - 176/24/12/1
+     - 36.3%
+     - 30.9%
+     - 38.8%
+     - 0.907 V
+     - 0.300 V
+   * - 192/24/14/1
+     - 36.1%
+     - 30.8%
+     - 38.1%
+     - 0.899 V
+     - 0.295 V
+   * - 160/28/12/1
+     - 36.7%
+     - 30.0%
+     - 40.1%
+     - 0.908 V
+     - 0.257 V
+   * - lvt 72/24/12/1
+     - 36.6%
+     - 34.4%
+     - 34.0%
+     - 0.850 V
+     - 0.231 V
+   * - lvt 48/24/12/1
+     - 37.4%
+     - 35.1%
+     - 36.8%
+     - 0.889 V
+     - 0.246 V
+   * - lvt 48/16/12/1
+     - 35.1%
+     - 33.2%
+     - 34.1%
+     - 0.910 V
+     - 0.225 V
+   * - lvt 40/16/12/1
+     - 35.2%
+     - 33.2%
+     - 34.8%
+     - 0.926 V
+     - 0.243 V
+
+The widths trade PCE at ss_cold against the n-well's forward bias, so the
+junction row, and not the size, sets the ceiling near 31% at ss_cold. tbentry
+reads that junction about 17 mV higher than pce, once TEST connects the test
+load and the n-well reads start drawing from the wells. The half-strip metal1
+is the one change that gains without raising the forward bias. The lvt rows
+show how much the pfet_01v8 threshold costs, but the specification builds
+the bridge from pfet_01v8, so they were not drawn.

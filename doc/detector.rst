@@ -13,19 +13,19 @@ Reference
 ---------
 
 The core is an NMOS beta multiplier in weak inversion with K = 16. The diode
-xm1 sets VG, sixteen copies of it (xm2) sit on the node S2 above the 250 kohm
+xm1 sets VG, sixteen copies of it (xm2) sit on the node S2 above the 261 kohm
 res_high_po R1, and a PMOS mirror forces the same current into both branches.
-The PMOS devices are self-cascodes (a wide L = 0.5 um device in triode above an
-L = 0.35 um pair), and a native cascode holds the drain of xm2 near VG, so the
+The PMOS devices are self-cascodes (a 12.5 x 1 um device in triode at the
+supply below a 12.5 x 0.35 um pair), and a native cascode holds the drain of xm2 near VG, so the
 copies see drain voltages close to the diode's. At tt, S2 sits at 85 mV.
 
 A second dVGS step is stacked on S2. A PMOS copy feeds the diode xb2 (source and
 bulk on S2), whose gate N2 drives sixteen copies (xc2) through a native follower
 into the node P2, where an NMOS copy of VG sinks the branch current. N2 is then
 one VGS and one dVGS above ground, and P2 is N2 less a second dVGS. VREF is the
-tap of a 1 Mohm and 2 Mohm divider between them, so VREF = (2 N2 + P2)/3. The
-VGS falls with temperature and the dVGS steps rise with it, and the 2:1 tap is
-the ratio that flattens VREF over the three corners (0.400, 0.410 and 0.405 V at
+tap of a 1.03 Mohm and 1.97 Mohm divider between them, so VREF is about
+(2 N2 + P2)/3. The VGS falls with temperature and the dVGS steps rise with it,
+and this tap is the ratio that flattens VREF over the three corners (0.400, 0.410 and 0.405 V at
 tt, ss_cold and ff_hot with VOUT at 0.8 V, from DC sweeps of the pgood level). The branch current enters only
 through logarithms. The divider current is taken from within the two branches,
 so its size costs no supply current. It was cut from 15 to 3 Mohm to speed
@@ -43,8 +43,22 @@ once VG conducts. Natives are used because the kick must work at VOUT = 0.5 V
 at ss_cold, where an lvt gate driven from PON would stay off.
 
 The kick overshoots. In scratch runs of the refstart ramp the branch current
-peaks at two to three times its settled value about 50 ns after the ramp ends, and the loop then settles in 100 to
-200 ns (the settling times are in the table below).
+peaks at 1.7 to 2.3 times its settled value a few tens of nanoseconds after the
+ramp ends, and the loop then settles. Near its operating point the loop settles
+with the gate capacitance on its nodes times nUT over the current that charges
+them. Held at 0.8 V and disturbed by a short current pulse into X, the slow
+nodes were N2 and X. N2 is the gate of the sixteen xc2 devices, driven by the
+diode xb2 with what the VREF divider leaves of its PMOS copy, and at cold
+corners with low resistors the divider takes over half of that copy, which is
+why ff_cold and ss_rclow were the slow cases. X carries the self-cascode copies
+and the READY copies. The gate load on VG, half of it the comparator's tails,
+sets how fast the kick brings the loop up.
+
+Every gate on VG therefore uses a unit of 2 x 1 um (xm1, xm2, xs2 and the
+tails in pgcmp), the PMOS self-cascodes are 12.5 um wide with the device at
+the supply 1 um long, and xkx is 1 x 2 um. The narrower unit raises S2 by
+4.4% at tt, so R1 is 261 kohm, and the VREF tap is 0.657 (1.03 and
+1.97 Mohm) to keep VREF at its former level within a few millivolts.
 
 READY
 ~~~~~
@@ -54,9 +68,11 @@ state or from a VOUT level. A replica compares S2 against a fixed dVGS: QA is a
 diode carrying six copy units and xqb (gate QA, source S2) is loaded by one
 unit, so KR rises once S2 exceeds nUT ln 6, which is roughly two thirds of its
 settled value.
-KR must then hold while a copy of the branch current charges the node RD
-(about 250 ns), because the overshoot passes through the 65% level on its way
-up. PON and a low KR both reset RD, and READY = NOR(RDB, PON). Both resets are
+KR must then hold while a copy of the branch current charges the node RD,
+because the overshoot passes through the 65% level on its way up. The copy
+(xdc) is 1.5 x 1 um and RD carries a 5.5 x 5.5 um MIM, so the delay comes from
+the capacitor. A smaller copy would source less than the resets of RD leak at
+ss_cold. PON and a low KR both reset RD, and READY = NOR(RDB, PON). Both resets are
 natives, and a third native holds READY at VSS while PON is up, because below
 about 0.45 V at ss_cold the replica's copies run out of drain voltage and KR can
 read high with almost no branch current.
@@ -243,8 +259,10 @@ stage 2 tail it reads 21.5, 21.8 and 19.2 mV.
 Results
 -------
 
-All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
-tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as committed, with 30
+The tables in this section were made before the reference's loop was made
+smaller (Start-up above). The rows on the present netlists are in the README,
+from CI's run. All figures come from ``signoff sim signoff/gisbulkrect.toml BENCH --corner
+tt,ss_cold,ff_hot`` on the schematic of pgref and pgcmp as then committed, with 30
 mismatch samples for pgood_th. The whole-macro benches ran on the extracted
 core and clamp. The idle bench was run at tt only, as its rows ask, and
 clamp_hi at ss_cold only. The runs are in build/pgcmp.
@@ -533,8 +551,44 @@ reference was settled or READY was up before the ramp ended.
 (a) READY rose while the branch current or VREF was still more than 5% away
 from its settled value.
 
-The reference leaves its zero state in every case. On ramps to 0.8 V it
-settles within 300 ns at every corner, the ref_startup row. On 100 ns ramps
+After a 100 ns ramp to 0.8 V the reference is within 5% and READY rises at the
+times below (refstart, schematic of the detector, one run a corner and
+crossing). On the 10 us ramp it has settled before the ramp ends everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12 12
+
+   * - Figure (refstart, 100 ns ramp)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+     - ss_rclow
+     - ff_rchigh
+   * - Settled (ns)
+     - 171
+     - 262
+     - 124
+     - 194
+     - 134
+     - 178
+     - 137
+   * - READY (ns)
+     - 312
+     - 458
+     - 216
+     - 389
+     - 234
+     - 323
+     - 386
+
+The paragraph below and the start-up cases above come from the reference
+before the loop was made smaller (25 um self-cascodes, 4 x 1 um units on VG),
+and ``make refstart-sweep`` has not been run on the present one unless the
+pending list says so. The reference leaves its zero state in every case. On ramps to 0.8 V it
+settled within 300 ns at every corner, the ref_startup row. On 100 ns ramps
 to higher levels it takes longer, up to 593 ns at 1.8 V (ss_cold). At 0.5 V it takes 840 ns (tt)
 and 1833 ns (ss_cold). READY comes early in two cases: on the 100 ns ramp to
 0.5 V at tt, and on the 1 us ramp to 0.8 V at ff_hot, where it leads the
@@ -542,31 +596,22 @@ settled reference by 2 ns. Both stand on the pending list. The ready_settled
 row holds READY to a settled reference on the 100 ns and 10 us ramps to
 0.8 V.
 
-The same bench at the cold crossings with low resistors settles too slowly
-and READY comes early (doc/crossings.rst, and the design failures for the
-waveform).
+At the cold crossings with low resistors that reference settled too slowly
+and READY came early. The present one settles within 200 ns there (table
+above).
 
 Open points
 -----------
 
-detector_headroom is still missed at every corner (0.800, 0.855 and 0.62 V),
-and ref_startup has only 10 ns of margin at ss_cold. no_low_pgood holds with
-13 mV of margin at ss_cold on the extracted core (0.693 V).
-
-The branch current and the comparator bias leave their 5% band near 0.8 V
-(refmin). Most of the band is used between 1.8 and 0.8 V already, because the
-core's PMOS copies drive VG and N2, so their drain voltage moves by a volt,
-while the diode's stays at one VSG. The comparator's tails follow VG, so the
-comparator bias leaves its band first, and it is the VG copy (xpca, xpcb)
-that loses the most current. Making the upper device of every self-cascode
-longer and wider (W 100, L 1 um) fixes refmin at tt and ff_hot, but the gate
-area on X and VG slows the reference's start-up to about 680 ns at ss_cold.
-A kick that lets go on the branch current does not bring that back (design
-failures, third pass). Near its operating point the loop settles with a time
-constant of the gate capacitance times nUT over the branch current, about
-100 ns at ss_cold with the long devices, and no kick shortens that part. At
-ss_cold the stack of branch 2 is the second limit, since the PMOS diode needs
-about 0.42 V and X must stay above Y.
+detector_headroom is still missed at ss_cold. refmin reads 0.59, 0.685 and
+0.535 V (tt, ss_cold, ff_hot) against 0.800, 0.855 and 0.62 V with the former
+mirror. The core's PMOS copies drive VG and N2, so their drain voltage moves by
+a volt between 1.8 and 0.8 V while the diode's stays at one VSG, and the VG
+copy and with it the comparator bias lose current first. The supply-side
+devices of the self-cascodes at L = 1 um fix that at tt and ff_hot. At ss_cold
+the branch current itself leaves its band at 0.685 V, because the PMOS diode
+needs about 0.42 V and X must stay above Y in branch 2 (design failures, fifth
+and sixth passes).
 
 The falling edge now loses most of its time before the comparator. VG sags by
 about 20 mV during a fast fall and VREF drops by 30 mV with it, while the

@@ -722,3 +722,217 @@ Stage 2 tail switched by PGOOD
    slower rising edge reads about 5 mV higher at tt and 8 mV at ff_hot on the
    pgood_th triangle (nominal). All on the schematic of the detector with the
    extracted core, runs in build/pgcmp.
+
+Rectifier core, margin pass
+---------------------------
+
+The entries below aim at a point of PCE margin at ss_cold on the extracted
+core (31.0% at ss_cold and 30.5% at every crossing) and at the light-load
+level. Each size was run with its own match at tt (``model/match.py`` in a
+scratch copy of the project), and every figure is from the extracted core.
+Before this pass the core read 36.39, 30.41 and 38.85% (tt, ss_cold, ff_hot),
+30.0% at ss_rclow and 0.910 V into 20 kohm at ff_hot.
+
+Drain and source metal1 side by side in the bridge
+   The generator puts metal1 over the whole length of every source and drain
+   strip, so each PMOS drain runs beside two VOUT strips for its full 4 um.
+   The extraction put 36 fF between each RF node and VOUT and 13 fF between
+   the RF nodes. Keeping metal1 only on the half of each strip toward its
+   plate (the generator's anchored via coverage, with a metal1 bar under the
+   via1 column) cut RF to VOUT to 25 fF and RF to VSS from 9.5 to 8.0 fF.
+   Kept: 36.45, 30.67 and 30.30% (tt, ss_cold, ss_rclow), 0.914 V at light
+   load, crest_drop 385 mV at ss_cold. The first try had the anchors of the
+   PMOS the wrong way round and left 30 fF (30.56% at ss_cold, 30.16% at
+   ss_rclow), and its short metal1 halves stopped 0.06 um from the via1
+   squares, which Magic and KLayout flagged as metal1 spacing.
+
+PMOS forward body bias bound by the junction rows
+   PCE at ss_cold follows the n-well's forward bias at the crest, about 0.6
+   points per 36 mV. A 10 um node-side switch gave 31.2% with the drain
+   junction at 0.318 V, a 176 um PMOS 30.9% at 0.300 V, and 192 um with a
+   14 um switch 30.8% at 0.295 V. A 28 um NMOS lowered the forward bias to
+   0.257 V and PCE to 30.0%. The 0.3 V junction row leaves about 17 mV at
+   ss_cold in pce, and tbentry reads the same junction 17 mV higher once TEST
+   connects the test load, so it sits at the limit already (0.2997 V with the
+   half-strip bridge, 0.3002 V after the match was set again). No width change
+   was kept.
+
+Weaker p-well switches
+   At 1 um instead of 2 um the p-wells follow their node less in the trough,
+   so the NMOS keeps more forward body bias. PCE rose by 0.14 points at tt and
+   0.19 at ff_hot but fell by 0.05 at ss_cold, where the NMOS does not set
+   the loss (the node dips 0.16 V under VSS against 0.42 V of crest drop).
+   Not kept.
+
+Low-threshold bridge PMOS
+   pfet_01v8_lvt at L 0.35 um lowers the crest drop enough to shift the loss
+   to the NMOS. At 72/24 um (PMOS/NMOS) PCE read 36.6, 34.4 and 34.0%
+   (tt, ss_cold, ff_hot) with 0.850 V at light load, and at 40/16 um 35.2,
+   33.2 and 34.8% with 0.926 V. The lower threshold lengthens the reverse
+   phase, so at 72 um VOUT into 20 kohm fell by 60 mV and a part at the top
+   of the threshold band would never assert PGOOD at ff_hot. Narrower devices
+   bring the level back (48/24, 48/16 and 40/16 um gave 0.889, 0.910 and
+   0.926 V). Not kept, because the specification builds the bridge from
+   pfet_01v8.
+
+Light-load level against the reverse phase
+   The PMOS of the falling node conducts back out of VOUT for as long as its
+   gate, the rising node, is still a threshold under VOUT. Three attacks on
+   that phase this pass, all at ff_hot into 20 kohm: keeping the drain and
+   source metal1 apart (less coupling from the swinging nodes into VOUT) gave
+   0.914 V against 0.910 V; weaker p-well switches gave 0.913 V; and the
+   lvt PMOS showed the direction of the threshold, 0.850 V at 72 um and
+   0.926 V only once both devices were cut to 40/16 um. Widths of the
+   pfet_01v8 bridge stayed between 0.899 and 0.914 V. A shorter reverse phase
+   needs a higher PMOS threshold or a gate drive other than the opposite
+   node, and the specification fixes both (a gate-cross-coupled bridge of
+   pfet_01v8), so light_load stays on the pending list at 0.914 V.
+
+Power-good detector, fifth pass
+-------------------------------
+
+The entries below come from scratch runs of the refstart ramp (100 ns to 0.8 V)
+on the schematic of the pgood level, at the corner named. Small-signal figures
+come from the same level held at 0.8 V, with a 100 nA, 10 ns current pulse into
+X. Their effective settling time is the integral of the error in S2 over its
+peak, which is 140 ns at ss_rclow and 187 ns at ss_cold on the former netlist.
+
+Slow nodes of the reference loop
+   Adding 50 fF to one node at a time at ss_rclow lengthened the effective
+   settling time by 19 ns on N2, 12 ns on X, 6 ns on S2 and not at all on VG.
+   N2 is slow because the VREF divider takes its current out of the same PMOS
+   copy that feeds the diode xb2. At ss_rclow the copy carries 256 nA, of
+   which the divider takes 147 nA across a full VGS, and xb2 keeps 108 nA for
+   about 120 fF of gates (mostly xc2). At cold corners with low
+   resistors that share is largest, which is why ff_cold and ss_rclow were the
+   slow cases. X carried about 220 fF of gates at about 270 nA. VG showed no
+   sensitivity near the operating point, but its gate load (half of it the
+   comparator's tails) decides how fast the kick brings the loop up.
+
+Larger VREF divider
+   With 2 and 4 Mohm of res_high_po the divider leaves more of the copy to
+   xb2, and ss_rclow settled in 436 ns instead of 542 ns. The VREF node then
+   sees 1.3 Mohm and twice the poly, and ss_cold took 680 ns instead of
+   290 ns. Not kept.
+
+VREF divider in res_xhigh_po
+   The same divider drawn in res_xhigh_po has about a sixth of the poly area.
+   At 1 and 2 Mohm it made tt slower (357 ns), because VREF then follows the
+   kick's overshoot of N2 instead of filtering it. At 2 and 4 Mohm it gave
+   221, 296 and 134 ns (tt, ss_cold, ff_hot) and 482 ns at ss_rclow, and at
+   3 and 6 Mohm the DC sweep of refstart did not converge at ff_cold. On the
+   smaller loop (below) 1 and 2 Mohm of res_xhigh_po failed the same way at
+   ff_cold. Not kept, since the bench's own DC sweep must converge.
+
+Second xs2 unit
+   Two units of xs2 pull P2 down twice as hard after the overshoot, and
+   ss_rclow settled in 483 ns, ss_cold in 313 ns. It costs a branch current
+   that idle_mismatch has no room for. Not kept.
+
+Smaller second dVGS step
+   xb2 and xc2 at 1 x 0.5 um (and 1 x 1 um) cut the effective settling time at
+   ss_cold from 187 to 156 ns (169 ns), in runs without their drain areas. The higher current density raised
+   VREF by 25 to 45 mV, and the offset of a 0.5 um2 xb2 enters VREF directly.
+   Not kept.
+
+Quarter-area VG unit at L = 0.5 um
+   xm1, xm2, xs2 and the comparator's tails at 2 x 0.5 um brought ss_rclow
+   from 542 to 223 ns with the former kick, but ss_cold went to 314 ns, and S2
+   rose by 5%, which moved VREF up by 7 mV at ss_rclow. The half-area unit at L = 1 um was kept instead,
+   since its threshold matches xm1's at every corner.
+
+Halved PMOS mirror alone
+   The three self-cascode pairs at W = 12.5 um (drain areas scaled) brought
+   the effective settling time at ss_cold from 187 to 145 ns. With the former
+   VG unit and kick it still took 277 ns at tt and 479 ns at ss_rclow, and
+   READY rose before the reference settled at both.
+
+Kick on X without the smaller VG load
+   xkx at 1 x 2 um on the former netlist settled in 241 to 380 ns, and with
+   only the PMOS halved in 157 to 323 ns (tt 323 ns). xkx at 1 x 8 um on the
+   smaller loop took 193 to 414 ns, and without xkx the reference did not
+   settle within 1.5 us at ss_cold, ss_rclow and ff_cold.
+
+Smaller loop with the kick at 1 x 2 um
+   Kept. The VG unit is 2 x 1 um (xm1, xm2, xs2 and the comparator's tails),
+   the PMOS self-cascodes are 12.5 um wide, and xkx is 1 x 2 um. With the
+   former xdc the reference settled in 52 to 209 ns over the seven corners,
+   but READY rose 8 to 71 ns after the ramp, long before. The kick now drives
+   X 140 mV below its settled level, and RD charged from the overdriven
+   12 um xdc within 20 ns. At W = 1.5 um xdc also takes 21 fF off X, the
+   reference settles in 28 to 179 ns and READY rises 259 to 376 ns after the
+   ramp (625 ns at ff_rchigh).
+
+Tap at 0.653
+   R1 went from 250 to 261 kohm to hold the branch current, since the
+   narrower unit raised S2 by 4.4% at tt. A tap of 0.653 put VREF 0.4, 1.3 and
+   1.4 mV below the former level (tt, ss_cold, ff_hot). At ss_cold the nominal
+   part then sits about 10 mV below its rising threshold at 0.8 V, and on the
+   10 us ramp of refstart PGOOD rose to 0.27 V where it had stayed at 0.02 V.
+   The tap is now 0.657 (1.03 and 1.97 Mohm), and PGOOD stays at 0.02 V.
+
+Headroom with the smaller mirror
+   refmin reads 0.85, 0.90 and 0.795 V (tt, ss_cold, ff_hot) against 0.800,
+   0.855 and 0.62 V, and 0.92 V at ss_rclow. At half the width and the same
+   length the PMOS copies run at twice the current density, their VSG is
+   higher and their output conductance relative to the current is larger, so
+   the VG copy and with it the comparator bias leave their band earlier.
+
+The entries below are attempts at detector_headroom on the kept netlist, with
+refmin and the refstart ramp run as above.
+
+Longer self-cascode devices
+   The lower devices at L = 0.5 um instead of 0.35 um made refmin worse, 1.08,
+   1.10 and 1.05 V (tt, ss_cold, ff_hot). The cause was not traced. The upper devices at L = 1 um (W = 12.5 um) held VREF,
+   the branch current and the comparator bias within 5% to 0.59, 0.685 and
+   0.535 V, and the reference still settled in 173, 266 and 176 ns (tt,
+   ss_cold, ss_rclow). At W = 25 um and L = 1 um they gave 0.585, 0.70 and
+   0.535 V and 195, 275 and 251 ns. In both READY rose before the reference
+   settled, because X sits lower at the same current and xdc charges RD
+   faster. With xdc at 0.42 x 2 um READY came 1034 ns after the ramp at tt
+   and not at all at ss_cold, where the resets of RD leak more than xdc
+   sources. Not kept yet. The upper devices at 12.5 x 1 um are the candidate
+   for the next pass, with a READY delay that does not rest on the ratio of
+   xdc to the mirror. At ss_cold the branch current still leaves its band at
+   0.685 V, where branch 2 runs out of stack.
+
+Power-good detector, sixth pass
+-------------------------------
+
+The entries below start from pgref and pgcmp as the fifth pass left them.
+Settling and READY come from scratch runs of the refstart ramp (100 ns to
+0.8 V) on the schematic of the pgood level, with the reference within 5% as in
+the bench, and READY times are counted from the end of the ramp.
+
+Self-cascode copies at L = 1 um on the drain side
+   The fifth pass calls the devices at the supply (xpda, xpca, xpfa) the
+   upper ones. Drawing the drain-side devices (xpdb, xpcb, xpfb) at
+   12.5 x 1 um instead made the reference settle in 201, 290 and
+   261 ns (tt, ss_cold, ss_rclow), so ss_cold misses its 270 ns target, and
+   READY still rose 51 to 128 ns after the ramp. Not kept.
+
+Self-cascode copies at L = 1 um on the supply side
+   xpda, xpca and xpfa at 12.5 x 1 um reproduce the fifth pass.
+   The reference settles in 128 to 266 ns over the seven corners (tt 173 ns,
+   ss_cold 266 ns, ff_hot 128 ns), and READY rises 8 to 102 ns after the
+   ramp, before it settles at every corner. RD is charged 18 to 59 ns after
+   KR rises, against 150 to 230 ns needed. X now sits lower at the same
+   branch current, and the 1.5 x 1 um xdc copies more of it than the
+   self-cascodes do.
+
+Larger RD capacitor
+   The RD capacitor sets the delay without making xdc smaller, which at
+   ss_cold sources less than the native resets of RD leak. xcrd at 5 x 5 um
+   put READY 161 to 372 ns after the ramp, 37 ns after settling at ff_hot and
+   46 ns at ff_cold. At 6 x 6 um READY came 275 to 552 ns after
+   the ramp and at least 151 ns after settling (ff_hot 124 and 275 ns,
+   ss_rclow 179 and 377 ns, ss_cold 262 and 552 ns). At 7 x 7 um it came 406
+   to 763 ns after the ramp. At ff_rchigh the delay grew 22 times for 9 times
+   the area, because the small capacitor was charged mostly during the
+   kick's overshoot and the large one at the settled current. The settling
+   figures do not change with xcrd. 6 x 6 um left ss_cold 42 ns inside the
+   1500 ns of pgood_large_store with a 200 pF store, so 5.5 x 5.5 um is kept.
+   It puts READY 312, 458 and 216 ns after the ramp (tt, ss_cold, ff_hot),
+   92 to 196 ns after the reference has settled, and 234 to 389 ns at the
+   crossings, at least 100 ns after settling. On the 10 us ramp READY stays
+   settled at every corner.

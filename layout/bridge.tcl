@@ -82,8 +82,13 @@ proc mos {name type w nf u y side} {
     set hy [expr {($type eq "n" ? 0.785 : 0.83) + $finger_w / 2.0}]
     set xleft [expr {$side > 0 ? $u : -$u - 2.0 * $hx}]
     at $xleft $y $xleft $y
+    # Metal1 only on the half of each strip toward its plate ('+' keeps the top half, '-'
+    # the bottom), so drain and source metal1 never run side by side. Full strips put
+    # 36 fF between each RF node and VOUT, half strips 25 fF.
+    set drain_half [expr {$type eq "p" ? "-50" : "+50"}]
+    set source_half [expr {$type eq "p" ? "+50" : "-50"}]
     magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $finger_w l 0.15 nf $nf \
-        guard 1 viagr 100
+        guard 1 viagr 100 viadrn $drain_half viasrc $source_half
     select cell $name
     if {$side < 0} {
         sideways
@@ -109,9 +114,9 @@ proc mos {name type w nf u y side} {
     return [expr {$u + 2.0 * $hx}]
 }
 
-# Each strip takes via1 on the half of it toward its plate, and a metal2 strap from there
-# out of the device: drains (odd strips) to y_drain, sources to y_source. Drain and source
-# straps never run side by side, and no strap crosses a gate.
+# Each strip takes a metal1 bar and via1 on the half of it toward its plate, and a metal2
+# strap from there out of the device: drains (odd strips) to y_drain, sources to y_source.
+# Drain and source straps never run side by side, and no strap crosses a gate.
 proc comb {name y_drain y_source} {
     global dev
     set cy $dev($name,cy)
@@ -123,6 +128,7 @@ proc comb {name y_drain y_source} {
         for {set d 0.25} {$d <= $reach + 0.001} {set d [expr {$d + 0.5}]} {
             via1 $x [expr {$cy + $toward * $d}]
         }
+        vwire metal1 $x [expr {$cy + $toward * 0.09}] [expr {$cy + $toward * ($reach + 0.16)}] 0.16
         vwire metal2 $x [expr {$cy + $toward * 0.09}] $y_end 0.16
         incr j
     }

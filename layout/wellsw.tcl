@@ -8,7 +8,7 @@ box values 0 0 0 0
 set switch_l 0.35
 set pwell_switch_w 2
 set pwell_switch_nf 1
-set node_switch_w 12
+set node_switch_w 13
 set node_switch_nf 3
 set vout_switch_w 1
 set vout_switch_nf 1
