@@ -213,6 +213,12 @@ at ss_cold.
      - not run
      - 0.914 V
      - 0.284 V
+   * - 160/24/13/1, half-strip metal1 (drawn, CI run of b64472a)
+     - 36.4%
+     - 30.6%
+     - 39.4%
+     - 0.914 V
+     - 0.280 V
    * - 160/24/10/1
      - 36.5%
      - 31.2%
@@ -266,6 +272,8 @@ The widths trade PCE at ss_cold against the n-well's forward bias, so the
 junction row, and not the size, sets the ceiling near 31% at ss_cold. tbentry
 reads that junction about 17 mV higher than pce, once TEST connects the test
 load and the n-well reads start drawing from the wells. The half-strip metal1
-is the one change that gains without raising the forward bias. The lvt rows
+is the one change that gains without raising the forward bias, and the
+13 um node-side switches give back a few millivolts of forward bias so that
+tbentry stays under 0.3 V. The lvt rows
 show how much the pfet_01v8 threshold costs, but the specification builds
 the bridge from pfet_01v8, so they were not drawn.

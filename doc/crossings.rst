@@ -5,8 +5,8 @@ The sign-off corners pair slow transistors with cold and high passives, and
 fast transistors with hot and low passives. The specification's ranges allow
 the other pairings too, so each block's shortest bench was run once at four
 crossings with ``make crossings`` (benches/crossings.toml), outside CI. Drawn
-blocks (bridge, wellsw, clamp, testgate) are simulated from their extraction,
-the rest from the schematic.
+blocks (ccouple, bridge, wellsw, clamp, testgate, tload) are simulated from
+their extraction, the rest from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ the rest from the schematic.
 Results
 -------
 
-The figures come from one run of each bench at each crossing with the present
-netlists (``make crossings``). refstart also ran with a 10 us ramp, where the
+The figures come from one run of each bench at each crossing with the
+netlists of commit b64472a (``make crossings``). refstart also ran with a 10 us ramp, where the
 reference was settled before the ramp ended at every crossing. pgood_th ran
 without mismatch.
 
@@ -51,34 +51,40 @@ without mismatch.
      - ff_rchigh
    * - pce, PCE at -7 dBm into 2 kohm
      - at least 30%
-     - 36.1%
-     - 37.0%
-     - 30.0%
-     - 38.8%
+     - 36.3%
+     - 37.1%
+     - 30.2%
+     - 39.0%
    * - pce, return loss
      - at most -20 dB at tt
-     - -24.2 dB
+     - -24.0 dB
      - -24.5 dB
-     - -22.6 dB
+     - -23.2 dB
      - -17.9 dB
    * - pce, largest junction forward bias
      - at most 0.3 V
-     - 0.212 V
+     - 0.211 V
+     - 0.231 V
+     - 0.278 V
      - 0.233 V
-     - 0.279 V
-     - 0.234 V
    * - powerup, VOUT settled into 20 kohm
      - at least 0.95 V
-     - 1.000 V
-     - 0.997 V
-     - 1.075 V
+     - 1.001 V
+     - 0.998 V
+     - 1.077 V
      - 0.911 V
    * - powerup, PGOOD delay
      - at most 1000 ns
-     - 634 ns
-     - 449 ns
-     - 432 ns
-     - 692 ns
+     - 578 ns
+     - 388 ns
+     - 443 ns
+     - 528 ns
+   * - powerup, PGOOD delay with a 200 pF store
+     - at most 1500 ns
+     - 1016 ns
+     - 906 ns
+     - 1251 ns
+     - 865 ns
    * - testmode, well error
      - at most 50 mV
      - 2.3 mV
@@ -93,10 +99,10 @@ without mismatch.
      - 10.7 mA
    * - tgread, test-gate read error
      - at most 5 mV
-     - 0.001 mV
-     - 0.001 mV
-     - 0.002 mV
-     - 0.001 mV
+     - 0.108 mV
+     - 0.132 mV
+     - 0.200 mV
+     - 0.079 mV
    * - clamp, current at 1.0 V
      - under 1 uA
      - 0.091 uA
@@ -117,49 +123,47 @@ without mismatch.
      - 1.174 V
    * - refstart, settled after a 100 ns ramp
      - at most 300 ns
-     - 236 ns
-     - 358 ns
-     - 548 ns
-     - 187 ns
-   * - refstart, READY on a settled reference
-     - READY after settling
-     - yes
-     - no, 20 ns early
-     - no, 105 ns early
-     - yes
+     - 194 ns
+     - 134 ns
+     - 178 ns
+     - 137 ns
+   * - refstart, READY after the ramp
+     - after settling
+     - 389 ns
+     - 234 ns
+     - 323 ns
+     - 386 ns
    * - refmin, lowest VOUT within 5%
      - at most 0.6 V
-     - 0.795 V
-     - 0.805 V
-     - 0.875 V
-     - 0.61 V
+     - 0.595 V
+     - 0.58 V
+     - 0.70 V
+     - 0.525 V
    * - pgood_th, rising threshold, nominal
      - 0.68 to 0.92 V with 3 sigma
-     - 0.807 V
+     - 0.812 V
      - 0.768 V
-     - 0.826 V
-     - 0.779 V
+     - 0.828 V
+     - 0.771 V
    * - pgood_th, falling threshold, nominal
      - 
      - 0.772 V
-     - 0.734 V
+     - 0.731 V
      - 0.781 V
-     - 0.752 V
+     - 0.734 V
 
-Three rows break at the crossings, and each stands on the pending list.
+Two rows break at the crossings, and each stands on the pending list.
 
-- The reference is slow at the two cold crossings with low resistors, and
-  READY rises before it has settled. The design failures follow the
-  waveform at ss_rclow. The kick trials of the third detector pass did not
-  shorten it, so the case is listed as crossing-ref-startup.
-- refmin misses at every crossing, as it does at the sign-off corners
-  (detector_headroom).
+- refmin misses at ss_rclow (0.70 V), as it does at ss_cold, because the
+  branch current leaves its band first when the PMOS diode and X run out of
+  stack (detector_headroom).
 - VOUT into 20 kohm is 0.911 V at ff_rchigh, as at ff_hot (light_load).
 
-The return loss of -17.9 dB at ff_rchigh is outside the -20 dB of our own
-row, which is judged at tt only because the match is set there. PCE at that
-crossing is 38.8%, so the mismatch costs little where the bridge is fast. PCE
-at ss_rclow reads 30.01% against 30%, with a return loss of -22.6 dB, and is
-the thinnest margin of the macro. Slow transistors set the crest drop there as
-at ss_cold. A later change to the bridge, the match or the layout must be run
-at this crossing again.
+The reference now settles within 200 ns at every crossing, and READY rises
+at least 100 ns after it has settled, so the slow cold crossings of the
+former reference are gone. PCE at ss_rclow reads 30.2% with a return loss of
+-23.2 dB, still the thinnest margin of the macro and under the 30.5% the
+drawn core is held to (pce-margin on the pending list). Slow transistors set
+the crest drop there as at ss_cold. The return loss of -17.9 dB at ff_rchigh
+is outside the -20 dB of our own row, which is judged at tt only because the
+match is set there, and PCE at that crossing is 39.0%.

@@ -130,9 +130,8 @@ detunes the match.
 Electrical characteristics
 --------------------------
 
-The figures are from ``.ci/run`` on a clean clone of commit f9d27b9 with an
-empty HOME (the commit after it changes documents and one row's description
-only). The whole-macro configuration ended SIGNOFF OPEN with 24 of 27
+The figures are from ``.ci/run`` on a clean clone of commit b64472a with an
+empty HOME. The whole-macro configuration ended SIGNOFF OPEN with 24 of 27
 specification items passed and every miss on the pending list, and the six
 drawn blocks' configurations ended SIGNOFF PASS. The corners are tt (27 C),
 ss_cold (ss, 0 C, resistors and capacitors high) and ff_hot (ff, 70 C, low).
@@ -147,37 +146,37 @@ the project's own, or a drawn block's own row judged on that block alone.
    :header: "Parameter", "Limit", "Row", "tt", "ss_cold", "ff_hot", "Source", "State"
    :widths: 30, 10, 9, 8, 8, 8, 14, 13
 
-   "PCE at -7 dBm into 2 kohm (%)", "at least 30", "specification", "36.2", "30.4", "38.8", "extracted core", "met"
-   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "560", "649", "438", "extracted core, detector schematic", "met"
-   "PGOOD rising threshold, 3 sigma (V)", "0.68 to 0.92", "specification", "0.728 to 0.857", "0.748 to 0.879", "0.747 to 0.863", "schematic", "met"
-   "Idle drain at 0.8 V, no RF (uA)", "at most 3 at tt", "specification", "2.61", "not judged", "not judged", "extracted core, detector schematic", "met"
-   "VOUT at +5 dBm into 20 kohm (V)", "at most 1.95", "specification", "1.39", "1.46", "1.31", "extracted core", "met"
-   "Well error on the test bus (mV)", "at most 50", "specification", "1.7", "3.7", "7.6", "extracted core", "met"
-   "VOUT settled at -7 dBm into 20 kohm (V)", "at least 0.8", "specification", "1.00", "1.07", "0.91", "extracted core", "met"
-   "Reference settled after a 100 ns ramp (ns)", "at most 300", "specification", "223", "290", "136", "schematic", "met"
+   "PCE at -7 dBm into 2 kohm (%)", "at least 30", "specification", "36.4", "30.6", "39.4", "extracted core", "met"
+   "PGOOD delay after a -7 dBm burst, 20 pF, 20 kohm (ns)", "at most 1000", "specification", "485", "638", "346", "extracted core, detector schematic", "met"
+   "PGOOD rising threshold, 3 sigma (V)", "0.68 to 0.92", "specification", "0.723 to 0.856", "0.746 to 0.880", "0.725 to 0.855", "schematic", "met"
+   "Idle drain at 0.8 V, no RF (uA)", "at most 3 at tt", "specification", "2.73", "not judged", "not judged", "extracted core, detector schematic", "met"
+   "VOUT at +5 dBm into 20 kohm (V)", "at most 1.95", "specification", "1.40", "1.46", "1.31", "extracted core", "met"
+   "Well error on the test bus (mV)", "at most 50", "specification", "1.7", "3.7", "7.5", "extracted core", "met"
+   "VOUT settled at -7 dBm into 20 kohm (V)", "at least 0.8", "specification", "1.01", "1.08", "0.91", "extracted core", "met"
+   "Reference settled after a 100 ns ramp (ns)", "at most 300", "specification", "171", "262", "124", "schematic", "met"
    "Reference settled after a 10 us ramp (ns)", "at most 300", "specification", "0", "0", "0", "schematic", "met"
-   "Reference loop gain, largest over VOUT 0.6 to 1.8 V", "at most 0.8", "specification", "0.41", "0.42", "0.35", "schematic", "met"
-   "Model against transistor PCE, -15 to 0 dBm (points)", "at most 3 at tt", "specification", "1.72", "not judged", "not judged", "model against extracted core", "met"
-   "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.2", "not judged", "not judged", "extracted core", "unmet"
-   "PCE gain over tied wells (points)", "at least 3 at tt", "stretch", "-0.99", "not judged", "not judged", "extracted core", "unmet"
-   "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.4", "not judged", "not judged", "extracted core", "met"
-   "Idle drain at 0.8 V, each of 30 mismatch samples (uA)", "at most 3 at tt", "project", "1.97 to 2.78", "not judged", "not judged", "extracted core, detector schematic", "met"
-   "VOUT settled at -7 dBm into 20 kohm, light load (V)", "at least 0.95", "project", "1.00", "1.07", "0.910", "extracted core", "open"
+   "Reference loop gain, largest over VOUT 0.6 to 1.8 V", "at most 0.8", "specification", "0.44", "0.45", "0.40", "schematic", "met"
+   "Model against transistor PCE, -15 to 0 dBm (points)", "at most 3 at tt", "specification", "1.58", "not judged", "not judged", "model against extracted core", "met"
+   "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.4", "not judged", "not judged", "extracted core", "unmet"
+   "PCE gain over tied wells (points)", "at least 3 at tt", "stretch", "-1.06", "not judged", "not judged", "extracted core", "unmet"
+   "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.3", "not judged", "not judged", "extracted core", "met"
+   "Idle drain at 0.8 V, each of 30 mismatch samples (uA)", "at most 3 at tt", "project", "2.02 to 2.89", "not judged", "not judged", "extracted core, detector schematic", "met"
+   "VOUT settled at -7 dBm into 20 kohm, light load (V)", "at least 0.95", "project", "1.01", "1.08", "0.914", "extracted core", "open"
    "Bridge junction forward bias at -7 dBm (V)", "at most 0.3", "project", "0.21", "0.28", "0.23", "extracted core", "met"
-   "Bridge junction forward bias at +5 dBm, from 30 ns (V)", "at most 0.3", "project", "0.120", "0.173", "0.069", "extracted core", "met"
-   "Bridge junction forward bias from TEST's rise, readers at 0 V, -7 and +5 dBm (V)", "at most 0.3", "project", "0.220", "0.299", "0.265", "extracted core", "met"
-   "VOUT at +5 dBm, clamp budget (V)", "at most 1.50", "project", "1.394", "1.457", "1.308", "extracted core", "met"
+   "Bridge junction forward bias at +5 dBm, from 30 ns (V)", "at most 0.3", "project", "0.119", "0.172", "0.067", "extracted core", "met"
+   "Bridge junction forward bias from TEST's rise, readers at 0 V, -7 and +5 dBm (V)", "at most 0.3", "project", "0.219", "0.298", "0.264", "extracted core", "met"
+   "VOUT at +5 dBm, clamp budget (V)", "at most 1.50", "project", "1.395", "1.458", "1.310", "extracted core", "met"
    "Largest device voltage at +5 dBm (V)", "at most 1.95", "project", "1.83", "1.84", "1.83", "extracted core", "met"
    "Forcing current of a bridge node in TEST (mA)", "at most 10", "project", "9.46", "8.28", "10.71", "extracted core", "open"
-   "PGOOD delay with a 200 pF store, -7 dBm, 20 kohm (ns)", "at most 1500", "project", "1033", "1243", "947", "extracted core, detector schematic", "met"
-   "PGOOD delay at +5 dBm (ns)", "at most 1000", "project", "904", "943", "803", "extracted core, detector schematic", "met"
-   "VOUT at PGOOD's fall after a burst (V)", "at least 0.6", "project", "0.704", "0.693", "0.721", "extracted core, detector schematic", "met"
-   "Lowest VOUT with PGOOD high over re-bursts (V)", "at least 0.68", "project", "0.704", "0.693", "0.721", "extracted core, detector schematic", "met"
+   "PGOOD delay with a 200 pF store, -7 dBm, 20 kohm (ns)", "at most 1500", "project", "937", "1347", "922", "extracted core, detector schematic", "met"
+   "PGOOD delay at +5 dBm (ns)", "at most 1000", "project", "677", "886", "432", "extracted core, detector schematic", "met"
+   "VOUT at PGOOD's fall after a burst (V)", "at least 0.6", "project", "0.706", "0.718", "0.706", "extracted core, detector schematic", "met"
+   "Lowest VOUT with PGOOD high over re-bursts (V)", "at least 0.68", "project", "0.706", "0.710", "0.706", "extracted core, detector schematic", "met"
    "READY before a settled reference, 100 ns and 10 us ramps", "none", "project", "none", "none", "none", "schematic", "met"
-   "Lowest VOUT with the detector within 5% (V)", "at most 0.6", "project", "0.800", "0.855", "0.62", "schematic", "open"
-   "TB_VOUT against VOUT at -7 dBm, TEST high (mV)", "at most 5", "project", "0.001", "0.002", "0.003", "extracted core", "met"
+   "Lowest VOUT with the detector within 5% (V)", "at most 0.6", "project", "0.59", "0.685", "0.535", "schematic", "open"
+   "TB_VOUT against VOUT at -7 dBm, TEST high (mV)", "at most 5", "project", "0.002", "0.001", "0.003", "extracted core", "met"
    "Bridge, RF node above VOUT at 200 uA, VOUT 0.4 V (mV)", "at most 422", "block", "303", "385", "187", "extracted bridge (rc)", "met"
-   "Well switches, well against its terminal in TEST's forced states (mV)", "at most 30", "block", "0.29", "1.88", "7.48", "extracted well switches", "met"
+   "Well switches, well against its terminal in TEST's forced states (mV)", "at most 30", "block", "0.29", "1.88", "7.38", "extracted well switches", "met"
    "Clamp, current at VOUT 1.0 V (uA)", "under 1", "block", "0.052", "0.030", "0.18", "extracted clamp", "met"
    "Test gates, TB line against its node, TEST high (mV)", "at most 5", "block", "0.123", "0.200", "0.079", "extracted test gates", "met"
    "Coupling capacitors, series capacitance of each side at 915 MHz (pF)", "at least 3.0", "block", "3.83", "4.27", "3.41", "extracted coupling capacitors", "met"
@@ -247,8 +246,8 @@ whole macro at seven input powers and compares the two.
 The figures are from ``make datasheet-plots`` on the netlists of commit
 5d7583e (model bench at each corner, extracted core), before the coupling
 capacitors and test load were drawn and the comparator got its switched tail.
-On the netlists of commit a201c4f, CI's model bench gives a largest gap of
-1.72 points at tt. The PGOOD delays were computed again
+On the netlists of commit b64472a, CI's model bench gives a largest gap of
+1.58 points at tt (1.72 points on those of commit a201c4f). The PGOOD delays were computed again
 from that run's saved parameters after the start-up formula was corrected
 (design failures, efficiency model).
 

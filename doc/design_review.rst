@@ -369,9 +369,15 @@ RV23.
        row, and 30.01% at the ss_rclow crossing. The PMOS sets the crest
        drop.
      - serious
-     - Open. With the coupling capacitors drawn it reads 30.41% at ss_cold
-       (pce, CI run of f9d27b9). The aim is 31.0% at ss_cold and 30.5% at every
-       crossing.
+     - Open. With the coupling capacitors drawn it read 30.41% at ss_cold
+       (pce, CI run of f9d27b9). Metal1 on only the plate's half of each
+       bridge strip took 11 fF from each RF node to VOUT, and the n-well
+       switches went to 13 um to keep tbentry's junction under 0.3 V. PCE
+       now reads 30.61% at ss_cold (CI run of b64472a) and 30.21% at
+       ss_rclow (crossings record), against the aim of 31.0% and 30.5%. The
+       junction rows bound the n-well's forward bias, which sets PCE at
+       ss_cold, and the lvt PMOS that reaches 33 to 35% is outside the
+       specification's bridge (pce-margin on the pending list).
      - pce at ss_cold and at the crossings
    * - RV18
      - clamp_hi held TEST high from t = 0 and read the junctions after

@@ -584,10 +584,16 @@ crossing). On the 10 us ramp it has settled before the ramp ends everywhere.
      - 323
      - 386
 
-The paragraph below and the start-up cases above come from the reference
-before the loop was made smaller (25 um self-cascodes, 4 x 1 um units on VG),
-and ``make refstart-sweep`` has not been run on the present one unless the
-pending list says so. The reference leaves its zero state in every case. On ramps to 0.8 V it
+``make refstart-sweep`` on the present reference (netlists of commit b64472a)
+shows it leaving its zero state in every case. On ramps from 100 ns to 40 us
+to 0.8 V it settles within 262 ns, and READY comes after it except on the 1 us
+ramp at tt, where READY rises 32 ns before the ramp ends and the reference
+settles 40 ns after it. On 100 ns ramps to held levels it takes up to 716 ns
+at 1.8 V and 1896 ns at 0.5 V (ss_cold), and READY leads the settled
+reference by 3 to 5 ns at 1.8 V (tt, ss_cold) and 0.6 V (ff_hot). These cases
+lie outside the ready_settled row and stand on the pending list. The start-up
+cases above and the paragraph below come from the former reference (25 um
+self-cascodes, 4 x 1 um units on VG). On ramps to 0.8 V it
 settled within 300 ns at every corner, the ref_startup row. On 100 ns ramps
 to higher levels it takes longer, up to 593 ns at 1.8 V (ss_cold). At 0.5 V it takes 840 ns (tt)
 and 1833 ns (ss_cold). READY comes early in two cases: on the 100 ns ramp to

@@ -755,7 +755,11 @@ PMOS forward body bias bound by the junction rows
    ss_cold in pce, and tbentry reads the same junction 17 mV higher once TEST
    connects the test load, so it sits at the limit already (0.2997 V with the
    half-strip bridge, 0.3002 V after the match was set again). No width change
-   was kept.
+   was kept. The node-side switches went to 13 um instead, which put tbentry
+   at 0.2985 V and PCE at 30.61% at ss_cold (CI run of b64472a). A reader
+   gate of 0.42 x 8 um gained only 0.9 mV more in tbentry, because the
+   junction peaks 200 ns after TEST rises, on the heavier load, and not while
+   the reader pulls the well.
 
 Weaker p-well switches
    At 1 um instead of 2 um the p-wells follow their node less in the trough,

@@ -89,8 +89,8 @@ The -15 dBm run ends at 3 us rather than 1.2 us, because its VOUT of about
 netlists of commit 5d7583e, with the drawn core extracted, before the coupling
 capacitors and test load were drawn, the n-well reads were changed and the
 comparator got its switched tail. The specification holds the gap at tt
-only. On the netlists of commit a201c4f, CI's model bench gives 37.87% against
-36.17% at -7 dBm and a largest gap of 1.72 points at tt.
+only. On the netlists of commit b64472a, CI's model bench gives 38.00% against
+36.42% at -7 dBm and a largest gap of 1.58 points at tt.
 
 .. list-table::
    :header-rows: 1
