@@ -26,7 +26,7 @@ xcc2 VOUT N2 Q2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 xc2 Q2 N2 P2 P2 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2 P2 VG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xra N2 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1030 $ 1.03 Mohm
-xrb VREF P2 VSS sky130_fd_pr__res_high_po w=0.35 l=1970 $ 1.97 Mohm, a tap of 0.657 for VREF of 0.400, 0.410 and 0.404 V (tt, ss_cold, ff_hot)
+xrb VREF P2 VSS sky130_fd_pr__res_high_po w=0.35 l=1970 $ 1.97 Mohm, a tap of 0.657
 
 * start-up kick
 * PON is held up by a native current source and lifted with VOUT through xcpon, and is pulled

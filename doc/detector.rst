@@ -58,7 +58,9 @@ Every gate on VG therefore uses a unit of 2 x 1 um (xm1, xm2, xs2 and the
 tails in pgcmp), the PMOS self-cascodes are 12.5 um wide with the device at
 the supply 1 um long, and xkx is 1 x 2 um. The narrower unit raises S2 by
 4.4% at tt, so R1 is 261 kohm, and the VREF tap is 0.657 (1.03 and
-1.97 Mohm) to keep VREF at its former level within a few millivolts.
+1.97 Mohm). With the 1 um supply-side devices VREF sits 3.6, 1.8 and 10.7 mV
+under the levels given above (tt, ss_cold, ff_hot), which moves the ff_hot
+thresholds down by about 15 mV, still inside 0.68 to 0.92 V.
 
 READY
 ~~~~~
