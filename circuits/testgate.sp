@@ -34,8 +34,8 @@ xtpn TB_PWN TESTB PWN VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * The inverter takes TEST directly, so its PMOS is off in TEST even with the well above VOUT.
 * A reader still at 0 V when TEST rises would pull a 30 fF well far under VOUT through a
 * strong gate and forward-bias the bridge PMOS. The read is therefore one long PMOS and no
-* NMOS (the well never goes below VOUT): in saturation it passes about 0.3 uA, which the
-* well switches supply, and it charges the 10 pF reader in about 40 us.
+* NMOS (the well never goes below VOUT): in saturation it passes at most about 0.3 uA,
+* which the well switches supply, so a 10 pF reader charges slowly.
 xgpnp GNWP TEST NWP NWP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at the well
 xgnnp GNWP TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage only
 xtpnp TB_NWP GNWP NWP NWP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.3 uA into a reader at 0 V, see above

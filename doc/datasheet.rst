@@ -160,7 +160,7 @@ the project's own, or a drawn block's own row judged on that block alone.
    "PCE at -7 dBm into 2 kohm (%)", "at least 45 at tt", "stretch", "36.4", "not judged", "not judged", "extracted core", "unmet"
    "PCE gain over tied wells (points)", "at least 3 at tt", "stretch", "-1.06", "not judged", "not judged", "extracted core", "unmet"
    "Return loss at -7 dBm (dB)", "at most -20 at tt", "project", "-25.3", "not judged", "not judged", "extracted core", "met"
-   "Idle drain at 0.8 V, each of 30 mismatch samples (uA)", "at most 3 at tt", "project", "2.02 to 2.89", "not judged", "not judged", "extracted core, detector schematic", "met"
+   "Idle drain with VOUT held at 0.8 V from power-on, each of 30 mismatch samples (uA)", "at most 3 at tt", "project", "2.02 to 2.89", "not judged", "not judged", "extracted core, detector schematic", "met"
    "VOUT settled at -7 dBm into 20 kohm, light load (V)", "at least 0.95", "project", "1.01", "1.08", "0.914", "extracted core", "open"
    "Bridge junction forward bias at -7 dBm (V)", "at most 0.3", "project", "0.21", "0.28", "0.23", "extracted core", "met"
    "Bridge junction forward bias at +5 dBm, from 30 ns (V)", "at most 0.3", "project", "0.119", "0.172", "0.067", "extracted core", "met"
@@ -189,6 +189,12 @@ above 0.6 V because its bias currents fall with VOUT (Design failures, the
 detector passes). The forcing current of a bridge node in TEST reaches 10.7 mA
 at ff_hot against the 10 mA the bridge's plates are drawn for, so the tester
 procedure below bounds it.
+
+The idle rows hold VOUT at 0.8 V from power-on, so the detector starts from
+zero and a part whose rising threshold lies above 0.8 V keeps PGOOD low. With
+PGOOD high, as after a burst, a part whose falling threshold lies just under
+0.8 V draws more, and some mismatch samples then exceed 3 uA. No bench of the
+project runs that case, and it stands on the pending list (idle-after-burst).
 
 Main curves
 -----------
@@ -325,8 +331,8 @@ wafer at 27 C, where the idle drain is specified. Each limit is marked as the
 specification's, the project's own row, or a limit of this procedure. The
 procedure has not been run on silicon, and its steps were simulated only as far
 as the table at the end says. The timing rows, the loop gain, the junction
-forward bias and the device stress are held by simulation alone, because a
-wafer test cannot see them.
+forward bias, the device stress and PCE into 2 kohm are held by simulation
+alone, because a wafer test cannot see them.
 
 Set-up
 ~~~~~~
@@ -391,15 +397,15 @@ b. Well switches in TEST
 
 1. With RF off and RFPB and RFNB open, raise TEST with VOUT held at 0 V and wait
    for the five TB readings to settle.
-2. Ramp VOUT to 1.0 V. Raising VOUT after TEST keeps the readers with their
-   wells. The n-well lines pass at most about 0.3 uA (a long PMOS, with no
-   NMOS half), so a reader at 0 V can't pull its well under VOUT either way,
-   but it takes about 40 us to charge and reads only once its well is above
-   about 0.7 V.
+2. Ramp VOUT to 1.0 V. The n-well lines pass at most about 0.3 uA (a long
+   PMOS, with no NMOS half), so a reader at 0 V can't pull its well under
+   VOUT, and a line reads only once its well is above about 0.7 V.
 3. Force RFPB to -0.3 V and RFNB to 1.3 V, each through 1 ohm with Kelvin sense.
-4. Once both sensed nodes sit at their set levels, wait 100 us for the
-   n-well lines, then read the four well lines and the sensed RFPB, RFNB,
-   VOUT and VSS. Record both forcing currents.
+4. Once both sensed nodes sit at their set levels, wait until the four well
+   lines have stopped moving. A read 100 us after forcing fails at tt and
+   ss_cold, because the n-well lines are still charging their readers and the
+   p-well lines are still pulling their wells. Then read the four well lines
+   and the sensed RFPB, RFNB, VOUT and VSS, and record both forcing currents.
 5. Force the other order (RFPB at 1.3 V, RFNB at -0.3 V) and read again.
 6. Open RFPB and RFNB, ramp VOUT to 0 V and lower TEST.
 
@@ -457,15 +463,18 @@ off.
 For example, -7 dBm is 199.5 uW, so with a load of exactly 2.00 kohm a PCE of
 30% needs 0.346 V on TB_VOUT. PCE goes as the square of VOUT, so a read error of
 5 mV at that level moves PCE by about 0.9 points. Note that PCE is then taken at
-the measured load and not at 2 kohm. The load curve under Main curves shows how
-far PCE moves with the load.
+the measured load and not at 2 kohm. The test load spreads from about 1.75 to
+2.25 kohm over the corners (test load block row), so PCE at the measured load
+can read several points above or below PCE into 2 kohm and does not screen the
+pce row. The load curve under Main curves shows how far PCE moves with the
+load.
 
 .. csv-table::
    :header: "Reading", "Limit", "Held by"
    :widths: 40, 20, 40
 
    "TB_VOUT against the VOUT pad at -7 dBm, TEST high", "within 5 mV", "The project (tb_vout_read)"
-   "PCE at -7 dBm with the measured test load", "at least 30%", "The specification (pce)"
+   "PCE at -7 dBm with the measured test load", "recorded", "Nothing. The specification's pce row (PCE into 2 kohm) is held by simulation"
    "RF power while TEST is high", "at most -7 dBm", "This procedure, for the test mode at high power"
 
 d. PGOOD thresholds
@@ -509,9 +518,10 @@ be told apart from the detector's. The clamp's row is held by simulation of the
 drawn clamp alone (clamp bench), and the wafer reading is recorded beside the
 idle drain of step a. The VOUT rows at +5 dBm are peaks in simulation, which
 include the overshoot at start-up and the dump when TEST is released. The
-wafer reads the settled level only. Note also that clamp_hi holds TEST high for
-its first 2 us and then releases it, so a start-up with TEST low from the
-beginning, which this step and the application see, has not been simulated.
+wafer reads the settled level only. clamp_hi starts from a discharged store
+with TEST low from t = 0, as this step and the application do, raises TEST at
+1.2 us once VOUT has settled and releases it at 2 us, so the +5 dBm rows cover
+the TEST pulse as well as the start-up.
 
 .. csv-table::
    :header: "Reading", "Limit", "Held by"
@@ -529,8 +539,8 @@ What was simulated
    :header: "Step", "Bench", "What the bench covers", "Not simulated"
    :widths: 6, 14, 40, 40
 
-   "a", "idle", "VOUT held at 0.8 V through 10 ohm after a burst, both latched states, tt", "A latch set by the tester's forcing line"
-   "b", "testmode, wsread, tgread", "Each order as its own DC solution, readers of 10 Gohm and 10 pF, every corner", "Moving from one order to the other, TEST raised before VOUT, IR drop in the VSS and VOUT contacts"
+   "a", "idle", "VOUT held at 0.8 V through 10 ohm from t = 0, with a burst only to latch the bridge, both latched states, tt", "A latch set by the tester's forcing line"
+   "b", "testmode, wsread, tgread", "Each order as its own DC solution, readers of 10 Gohm and 10 pF, every corner. A DC solution does not see the wait, and a read 100 us after forcing fails at tt and ss_cold", "Moving from one order to the other, TEST raised before VOUT, IR drop in the VSS and VOUT contacts"
    "c", "tbread", "TB_VOUT against VOUT in the settled state at -7 dBm with TEST high, readers started at their nodes", "Raising TEST with RF off, PCE with the internal load, the DC load measurement"
    "d", "pgood_th", "Detector alone, 40 us triangle through 100 ohm, PGOOD into 50 fF, 30 samples a corner", "The whole macro, slower ramps, a reader on PGOOD"
-   "e", "clamp, clamp_hi", "Clamp alone on a DC sweep, and +5 dBm into 20 kohm with TEST released at 2 us", "Start-up at +5 dBm with TEST low throughout, the macro's drain at 1.0 V"
+   "e", "clamp, clamp_hi", "Clamp alone on a DC sweep, and +5 dBm into 20 kohm from a discharged store, TEST low from t = 0 and high from 1.2 to 2 us. The +5 dBm rows cover the TEST pulse as well as the start-up", "The macro's drain at 1.0 V"

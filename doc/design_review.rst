@@ -429,8 +429,8 @@ RV23.
        goes below VOUT. In saturation it passes about 0.3 uA into a reader
        at 0 V, which the well switches supply, so the wells stay within 53 to
        107 mV of VOUT and the junctions within 0.30 V from TEST's rise on.
-       The reader then takes about 40 us to charge, and a line reads only
-       with its well above about 0.7 V, which the tester procedure says.
+       A line then charges its reader slowly and reads only with its well
+       above about 0.7 V, which the tester procedure says.
      - tbentry_junction (tbentry at -7 and +5 dBm)
    * - RV22
      - The test load's 1 um resistor carried 0.6 to 0.7 mA at +5 dBm with
@@ -449,6 +449,13 @@ RV23.
        one with a cell too many.
      - minor
      - Every row has every column.
+     - reading
+   * - RV24
+     - Tester steps b, c and e and the idle mismatch row claimed more than
+       the circuit does.
+     - minor
+     - Step b waits for the wells, step c records PCE, step e describes
+       clamp_hi, idle rows start from power-on.
      - reading
 
 Planted faults

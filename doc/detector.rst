@@ -144,8 +144,11 @@ ss_cold. With PGOOD low, the single unit cuts the class-A current of a part
 held below its threshold to about a third. The rising edge is slower, which
 reads about 5 mV higher on the pgood_th triangle and costs nothing in
 powerup, where the reference's start-up sets the delay.
-The idle bench now reads 1.97 to 2.78 uA over 30 samples (tt, schematic of the
-detector on the extracted core, build/pgcmp/idle).
+With VOUT held at 0.8 V from power-on, the idle bench now reads 1.97 to
+2.78 uA over 30 samples (tt, schematic of the detector on the extracted core,
+build/pgcmp/idle). With PGOOD high, as after a burst, a part whose falling
+threshold lies just under 0.8 V draws more, and some mismatch samples then
+exceed 3 uA.
 
 PGOOD = NOR(CMPB, READYB), and PON also pulls PGOOD low. The inverter that
 makes CMPB has a weak NMOS (W = 0.42, L = 1 um) and a strong PMOS
@@ -353,7 +356,7 @@ clamp_hi at ss_cold only. The runs are in build/pgcmp.
      - not run
      - not run
      - 3 at tt, idle
-   * - Macro drain at 0.8 V, 30 samples (uA)
+   * - Macro drain held at 0.8 V from power-on, 30 samples (uA)
      - 1.97 to 2.78
      - not run
      - not run

@@ -231,9 +231,9 @@ N-well reads pulled the wells under VOUT at TEST entry
    VOUT at every corner and power, forward-biasing the bridge PMOS source
    junctions. Each n-well read is now one PMOS of 0.42/4 um with no NMOS
    half. It passes about 0.3 uA into a reader at 0 V, and the wells stay
-   within 53 to 107 mV of VOUT. The price is a slow read (about 40 us to
-   charge the reader) that works only with the well above about 0.7 V, so at
-   -7 dBm in TEST, where VOUT sits at 0.35 V, the n-well lines do not read.
+   within 53 to 107 mV of VOUT. The price is a slow read that works only with
+   the well above about 0.7 V, so at -7 dBm in TEST, where VOUT sits at
+   0.35 V, the n-well lines do not read.
 
 Power-good detector
 -------------------

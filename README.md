@@ -29,7 +29,7 @@ Whole macro, from `.ci/run` on a clean clone of commit b64472a with an empty HOM
 | PGOOD delay after a -7 dBm burst (ns) | at most 1000 | 485 | 638 | 346 | extracted core, detector schematic | met |
 | PGOOD rising threshold, 3 sigma (V) | 0.68 to 0.92 | 0.723 to 0.856 | 0.746 to 0.880 | 0.725 to 0.855 | schematic | met |
 | Idle drain at 0.8 V (uA) | at most 3 | 2.73 |  |  | extracted core, detector schematic | met |
-| Idle drain at 0.8 V, each of 30 mismatch samples (uA) | at most 3 | 2.02 to 2.89 |  |  | extracted core, detector schematic | met |
+| Idle drain with VOUT held at 0.8 V from power-on, each of 30 mismatch samples (uA) | at most 3 | 2.02 to 2.89 |  |  | extracted core, detector schematic | met |
 | VOUT at +5 dBm into 20 kohm (V) | at most 1.95 | 1.40 | 1.46 | 1.31 | extracted core | met |
 | Well error on the test bus (mV) | at most 50 | 1.7 | 3.7 | 7.5 | extracted core | met |
 | VOUT settled at -7 dBm into 20 kohm (V) | at least 0.8 | 1.01 | 1.08 | 0.91 | extracted core | met |
@@ -55,11 +55,11 @@ Whole macro, from `.ci/run` on a clean clone of commit b64472a with an empty HOM
 | PCE at tt, stretch (%) | at least 45 | 36.4 |  |  | extracted core | unmet, gates nothing |
 | PCE gain over tied wells, stretch (points) | at least 3 | -1.06 |  |  | extracted core | unmet, gates nothing |
 
-clamp_hi runs the application's start-up at +5 dBm (TEST low from t = 0, 20 pF discharged), then raises TEST at 1.2 us once VOUT has settled and releases it at 2 us, and every figure covers both. During the first 15 ns of a start-up from a discharged store the coupling capacitors are still empty, so a bridge node swings about VSS and a junction forward-biases by 0.41 to 0.43 V (clamp_hi's vfwd_coldstart_v). The junction rows read from 30 ns on and say so, and the start-up peaks stand on the pending list. tbentry raises TEST at 1 us with RF on and every reader at 0 V. With the first test gates the n-wells fell 0.71 to 0.88 V under VOUT there, so each n-well read is now one long PMOS (0.42/4 um, no NMOS half) that passes about 0.3 uA into a reader at 0 V. The n-well lines then take about 40 us to charge their readers and read only with the well above about 0.7 V. At ss_cold and -7 dBm the row is met by 1.5 mV (0.298 V), where the drain crest over its n-well in the test mode's own operating point (VOUT at 0.35 V on the 2 kohm test load) is about 18 mV higher than in pce, and it is this case that holds the n-well switch ratio at 13:1. The forcing current of a bridge node in TEST reaches 10.7 mA at ff_hot against the 10 mA the bridge's plates are drawn for, and the NMOS drain straps inside each device are not mended, so test_force_current is open.
+clamp_hi runs the application's start-up at +5 dBm (TEST low from t = 0, 20 pF discharged), then raises TEST at 1.2 us once VOUT has settled and releases it at 2 us, and every figure covers both. During the first 15 ns of a start-up from a discharged store the coupling capacitors are still empty, so a bridge node swings about VSS and a junction forward-biases by 0.41 to 0.43 V (clamp_hi's vfwd_coldstart_v). The junction rows read from 30 ns on and say so, and the start-up peaks stand on the pending list. tbentry raises TEST at 1 us with RF on and every reader at 0 V. With the first test gates the n-wells fell 0.71 to 0.88 V under VOUT there, so each n-well read is now one long PMOS (0.42/4 um, no NMOS half) that passes about 0.3 uA into a reader at 0 V. The n-well lines then read only with the well above about 0.7 V, and they charge their readers slowly, so the tester procedure reads the wells only once every line has stopped moving. At ss_cold and -7 dBm the row is met by 1.5 mV (0.298 V), where the drain crest over its n-well in the test mode's own operating point (VOUT at 0.35 V on the 2 kohm test load) is about 18 mV higher than in pce, and it is this case that holds the n-well switch ratio at 13:1. The forcing current of a bridge node in TEST reaches 10.7 mA at ff_hot against the 10 mA the bridge's plates are drawn for, and the NMOS drain straps inside each device are not mended, so test_force_current is open.
 
 The efficiency model (model/rectifier.py, doc/model.rst) solves the board at 915 MHz with the core as a large-signal admittance and output current, tabulated from runs of the extracted core alone over pin amplitude and VOUT, and takes the clamp and detector currents, the detector's delay and its threshold samples from runs of those blocks. The model bench makes those runs and the whole-macro pce run at seven powers from -15 to 0 dBm, at most four at once. Its largest gap is 1.58 points at tt in this landing's CI run, where the specification holds it, and was 1.94 and 2.75 points at ss_cold and ff_hot in the last `make datasheet-plots` run, on the previous landing's netlists. The model reads 1 to 2 points high near -7 dBm, and high by a factor of two in VOUT below -12 dBm, where the wells drift over microseconds and the table's 40 ns steps do not see it. An integrator's store may be larger than the 20 pF of the specification's rows, so the project row pgood_large_store holds PGOOD within 1.5 us on a 200 pF store (powerup at cstore 200p), where the store alone takes about 1 us to reach 0.8 V. The datasheet (doc/datasheet.rst) has the model's curves, the bulk-biasing sweep and the tester procedure. Dynamic bulk biasing does not pay anywhere from -15 to +5 dBm: the gain over tied wells is -1.46 to -0.03 points, and what the switched wells buy is junction margin, 0.231 V at most against the tied bridge's 0.341 V (doc/bulkgain.rst).
 
-The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.693 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). Stage 2 of the comparator runs class A, so a part held just under its rising threshold drew up to 1.4 uA more, and the idle drain over 30 mismatch samples at tt read up to 3.82 uA. Its fourth pass runs stage 2 on one tail unit while PGOOD is low and adds the rest while PGOOD is high, because only the falling edge must be fast and it always starts with PGOOD high. The project row idle_mismatch holds every one of the 30 samples at 3 uA.
+The detector holds PGOOD below VOUT/2 all the way down as VOUT decays (a native pull-down, with the NOR's PMOS at L 1 um). Its third pass gave stage 2 output mirrors of 6:1 and 7:1, so the comparator falls in about 20 ns at ss_cold, and trimmed the tap's MIM, so the burst after the 2 us gap no longer ends late. PGOOD now falls at 0.693 V or above, and no_low_pgood is met. The headroom row still misses, because the comparator bias and the core's PMOS copies lose current as VOUT falls. Longer self-cascodes fix that, but they slowed the start-up to 540 to 1000 ns, and no start-up kick tried brought it back (doc/detector.rst and doc/failures.rst). Stage 2 of the comparator runs class A, so a part held just under its rising threshold drew up to 1.4 uA more, and the idle drain over 30 mismatch samples at tt read up to 3.82 uA. Its fourth pass runs stage 2 on one tail unit while PGOOD is low and adds the rest while PGOOD is high, because only the falling edge must be fast and it always starts with PGOOD high. With VOUT held at 0.8 V from power-on, the project row idle_mismatch holds every one of the 30 samples at 3 uA. With PGOOD high, as after a burst, a part whose falling threshold lies just under 0.8 V draws more, and some mismatch samples then exceed 3 uA. No bench runs that case yet (idle-after-burst on the pending list).
 
 The clamp budget of 1.50 V at +5 dBm is the project row clamp_level. At ss_cold the extracted rectifier by itself settles at 1.500 V and is stiff (about 175 ohm), so the clamp has to draw about 100 uA at 1.48 V there and under 1 uA at 1.0 V at ff_hot. A diode-connected sense device moved its knee too far over the corners for both. The sense PMOS (1/4 um in two fingers) now takes its gate from a tap of its 2.8 Mohm resistor, so the shunt gate (160/0.3 um) moves about 1.7 times as fast as VOUT above the knee. VOUT at +5 dBm peaks at 1.461 V at ss_cold, and the clamp draws 0.18 uA at 1.0 V at ff_hot. The knee at 100 uA is 1.29 V at tt, below the 1.45 V the architecture's budget named, because the two bounds above are what the bridge needs.
 
